@@ -1,0 +1,52 @@
+ringclock_buf input capacitance, delay, skew, swing and current
+
+.param vcm=0.5 freq=4.6g amp=0.15 rline=22 tramp=1n
+.param tstart=3n tstop='3n+8/freq'
+
+* supply
+vdd vdd 0 {vdd}
+
+* tap pair through the line impedance
+* the amplitude ramps up like the ring's start, so the coupling capacitors hold no differential charge
+bsa sa 0 v='vcm+amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+bsb sb 0 v='vcm-amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+rsa sa sensea {rline}
+rsb sb senseb {rline}
+vsensea sensea ina 0
+vsenseb senseb inb 0
+
+xdut ina inb outa outb vdd 0 ringclock_buf
+cla outa 0 50f
+clb outb 0 50f
+
+* probes
+bdiff diff 0 v='v(ina)-v(inb)'
+bproduct product 0 v='1e3*i(vsensea)*1e-9*ddt(v(ina))'
+bnorm norm 0 v='(1e-9*ddt(v(ina)))^2'
+
+.tran 1p {tstop+0.2n}
+
+* input capacitance from the current in phase with dv/dt
+.meas tran qproduct integ v(product) from={tstart} to={tstop}
+.meas tran qnorm integ v(norm) from={tstart} to={tstop}
+.meas tran cin_ff param='1e3*qproduct/qnorm'
+
+* delays from the last crossings
+.meas tran tina when v(diff)=0 rise=last
+.meas tran tinb when v(diff)=0 fall=last
+.meas tran touta when v(outa)='vdd/2' rise=last
+.meas tran toutb when v(outb)='vdd/2' rise=last
+.meas tran dela param='touta-tina+(touta<tina ? 1/freq : 0)'
+.meas tran delb param='toutb-tinb+(toutb<tinb ? 1/freq : 0)'
+.meas tran delay_ps param='dela*1e12'
+.meas tran skew_ps param='(dela-delb)*1e12'
+
+* swing and current
+.meas tran maxa max v(outa) from={tstart} to={tstop}
+.meas tran mina min v(outa) from={tstart} to={tstop}
+.meas tran maxb max v(outb) from={tstart} to={tstop}
+.meas tran minb min v(outb) from={tstart} to={tstop}
+.meas tran out_swing_pct param='100*min(maxa-mina, maxb-minb)/vdd'
+.meas tran isupply avg i(vdd) from={tstart} to={tstop}
+.meas tran idd_ma param='-1e3*isupply'
+.end

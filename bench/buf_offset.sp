@@ -1,0 +1,34 @@
+ringclock_buf input offset from the skew between outa and outb
+
+.param vcm=0.5 freq=4.6g amp=0.15 rline=22 tramp=1n
+.param tstart=3n tstop='3n+8/freq'
+
+* supply
+vdd vdd 0 {vdd}
+
+* tap pair through the line impedance
+bsa sa 0 v='vcm+amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+bsb sb 0 v='vcm-amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+rsa sa ina {rline}
+rsb sb inb {rline}
+
+xdut ina inb outa outb vdd 0 ringclock_buf
+cla outa 0 50f
+clb outb 0 50f
+
+* probe
+bdiff diff 0 v='v(ina)-v(inb)'
+
+.tran 1p {tstop+0.2n}
+
+* an offset moves the rising and falling decisions apart by twice offset over slope
+.meas tran tina when v(diff)=0 rise=last
+.meas tran tinb when v(diff)=0 fall=last
+.meas tran touta when v(outa)='vdd/2' rise=last
+.meas tran toutb when v(outb)='vdd/2' rise=last
+.meas tran dela param='touta-tina+(touta<tina ? 1/freq : 0)'
+.meas tran delb param='toutb-tinb+(toutb<tinb ? 1/freq : 0)'
+.meas tran skew_ps param='(dela-delb)*1e12'
+.meas tran slope_mv_ps param='6.2831853*freq*2*amp*1e-9'
+.meas tran offset_mv param='skew_ps*slope_mv_ps/2'
+.end

@@ -1,0 +1,33 @@
+.subckt ringclock_range a b low vdd vss
+.param side=23.8u   ; trimmed for the low-range frequency
+
+* range capacitors
+xcapa a pa cap_cmim w={side} l={side}      ; about 850 fF, adds about 740 fF a conductor in the low range
+xcapb b pb cap_cmim w={side} l={side}
+
+* series switch
+xswitch pa gate pb vss sg13_lv_nmos w=200u l=0.13u ng=40   ; about 3.1 ohm at tt, branch q 25 at ss 85 C 1.08 V, off load 115 fF at slow
+
+* plates at vss when on
+xpulla pa gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpullb pb gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+
+* plates near vdd/2 when off
+xrtop vdd mid vss rhigh w=0.5u l=34u b=0      ; about 110 kohm
+xrbottom mid vss vss rhigh w=0.5u l=34u b=0
+xrpa pa mid vss rhigh w=0.5u l=34u b=0
+xrpb pb mid vss rhigh w=0.5u l=34u b=0
+
+* gate driver
+xinvn1 lowb low vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xinvp1 lowb low vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
+xinvn2 gate lowb vss vss sg13_lv_nmos w=4u l=0.13u ng=2   ; holds the switch gate against coupling from the plates
+xinvp2 gate lowb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+
+* wire loads
+xwirea a vss cparasitic c=5f
+xwireb b vss cparasitic c=5f
+xwirepa pa vss cparasitic c=8f       ; bottom plate to substrate and strap to the switch
+xwirepb pb vss cparasitic c=8f
+xwiregate gate vss cparasitic c=10f
+.ends
