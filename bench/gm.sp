@@ -29,13 +29,14 @@ cda da mda 1u
 cdb db mdb 1u
 
 .control
-save all
+save sa sb da vda#branch vsa#branch vstage#branch
 op
 let idc_ma = -i(vstage)*1e3
 print idc_ma
 
-* sense driven, drive held; the third point (6.1 GHz) is there because lin 2 returns one point
-* gneg: current the stage pushes into da per volt of (sa - sb)/2, i.e. per volt on the sense conductor
+* sense driven, drive held
+* lin 2 returns a single point here, so a third point at 6.1 GHz is carried along
+* gneg is the current the stage pushes into da per volt of (sa - sb)/2, the swing of one sense conductor
 ac lin 3 3.1g 6.1g
 let omega = 2*pi*frequency
 let gneg = real(i(vda)/((v(sa) - v(sb))/2))*1e3

@@ -18,8 +18,8 @@ cl90 ck90 0 50f
 cl180 ck180 0 50f
 cl270 ck270 0 50f
 
-* start-up noise on every line node, sigma from the gain stage .noise over 100 GHz
-.param inoise=5u
+* start-up noise on every line node, sigma of the noise bench at tt for 5 ps steps
+.param inoise=5.3u
 ina0 0 xdut.a0 dc 0 trrandom(2 5p 0 {inoise} 0)
 ina1 0 xdut.a1 dc 0 trrandom(2 5p 0 {inoise} 0)
 ina2 0 xdut.a2 dc 0 trrandom(2 5p 0 {inoise} 0)

@@ -7,15 +7,15 @@ xcn0 iref vss cap_cmim w=15u l=15u                           ; about 340 fF
 * gate bias of the pairs, 250 mV above a pair device so the tail keeps its headroom
 xm1 pref iref vss vss sg13_lv_nmos w=6.4u l=0.26u ng=2
 xp0 pref pref vdd vdd sg13_lv_pmos w=6u l=0.26u ng=2
-xp1 nbias pref vdd vdd sg13_lv_pmos w=6u l=0.26u ng=2        ; 100 uA
-xr0 nbias shift vss rppd w=0.5u l=4.5u                       ; about 2.5 kohm, 250 mV
-xm2 shift shift vss vss sg13_lv_nmos w=3.2u l=0.13u ng=1      ; pair current density
+xp1 nbias pref vdd vdd sg13_lv_pmos w=12u l=0.26u ng=4       ; 200 uA, stiffens nbias against the gate charge at enable
+xr0 nbias shift vss rppd w=1u l=4.5u                         ; about 1.25 kohm, 250 mV
+xm2 shift shift vss vss sg13_lv_nmos w=6.4u l=0.13u ng=2      ; pair current density
 xcn nbias vss cap_cmim w=20u l=20u                           ; about 600 fF
 
 * working level of the line, a sixteenth of a stage half
 xm3 vcm nbias vs vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xm4 vs iref vss vss sg13_lv_nmos w=3u l=0.26u ng=1
-xp2 vcm vcm vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1
+xp2 vcm vcm vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1            ; twice the stage density, stands in for the switch and tail drops
 xcv vcm vss cap_cmim w=10u l=10u                             ; about 150 fF against the clamp charge
 
 * enable drivers, en_int into eight nmos switches, enb into eight pmos switches and 16 clamps

@@ -8,14 +8,14 @@ xswn common en tail vss sg13_lv_nmos w=64u l=0.13u ng=16   ; about 8 ohm, above 
 xtail tail ntail vss vss sg13_lv_nmos w=136u l=0.26u ng=34 ; 1.5 mA a stage at its 0.2 V drain, about 0.1 V vdsat
 
 * inverter into da
-xpa da sb swp vdd sg13_lv_pmos w=48u l=0.13u ng=16        ; about 16 uA/um, vsg near 0.7 V at slow
+xpa da sb swp vdd sg13_lv_pmos w=64u l=0.13u ng=16        ; about 12 uA/um, keeps the line near 0.4 V at slow
 xna da gna common vss sg13_lv_nmos w=24u l=0.13u ng=12      ; 31 uA/um, gm near 8 mS at tt
 xca sb gna cap_cmim w=11.5u l=11.5u                       ; about 200 fF, 5x the nmos gate
 xra gna nbias vss rppd w=0.5u l=9.5u                      ; about 5 kohm
 xcla da enb vcm vss sg13_lv_nmos w=1u l=0.13u ng=1        ; holds the line at its working level while disabled
 
 * inverter into db
-xpb db sa swp vdd sg13_lv_pmos w=48u l=0.13u ng=16
+xpb db sa swp vdd sg13_lv_pmos w=64u l=0.13u ng=16
 xnb db gnb common vss sg13_lv_nmos w=24u l=0.13u ng=12
 xcb sa gnb cap_cmim w=11.5u l=11.5u
 xrb gnb nbias vss rppd w=0.5u l=9.5u

@@ -1,7 +1,7 @@
 .subckt ringclock_line a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vss
 .param lcond=300p               ; half of the differential section inductance
 .param rcond='2*3.14159265*4.5e9*lcond/8' ; q of 8 at 4.5 GHz
-.param cline=131f               ; loaded node capacitance less the core
+.param cline=79f                ; loaded node capacitance less the core
 .param cbuf=30f                 ; tap buffer input, taken off the line at the taps
 .param rshunt='2*100/(2*3.14159265*4.5e9*615f)' ; shunt q of 100 across the pair
 
