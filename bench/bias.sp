@@ -1,5 +1,8 @@
 ringclock_bias enable settling into eight gain stages
 
+.include ../circuit/ringclock_gm.sp
+.include ../circuit/ringclock_bias.sp
+
 .param cline=1355f
 
 * supplies and bench reference

@@ -1,5 +1,8 @@
 ringclock_gm small-signal transconductance and capacitance at the ring operating point
 
+.include ../circuit/ringclock_gm.sp
+.include ../circuit/ringclock_bias.sp
+
 * supplies and bias
 vsupply vdd 0 {vdd}
 vstage vdd_stage 0 {vdd}
@@ -46,7 +49,9 @@ let gneg_low_ms = gneg[0]
 let gneg_high_ms = gneg[1]
 let csense_low_ff = real(csense[0])
 let csense_high_ff = real(csense[1])
-print gneg_low_ms gneg_high_ms csense_low_ff csense_high_ff
+* differential negative conductance with the 22.5 degree section lag, (gmn + gmp)/2 cos(22.5)
+let gdiff_low_ms = 0.5*cos(22.5*pi/180)*gneg_low_ms
+print gneg_low_ms gneg_high_ms gdiff_low_ms csense_low_ff csense_high_ff
 
 * drive driven, sense held
 alter @vsa[acmag] = 0

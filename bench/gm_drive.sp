@@ -1,5 +1,8 @@
 ringclock_gm supply current under a large sense swing at 3.1 GHz into the low-range line
 
+.include ../circuit/ringclock_gm.sp
+.include ../circuit/ringclock_bias.sp
+
 .param frequency=3.1g
 .param cline=1355f
 .param lhalf='1/((2*3.14159265*frequency)**2*cline)'

@@ -1,5 +1,8 @@
 ringclock_gm noise into the high-range line and the leeson phase noise estimate
 
+.include ../circuit/ringclock_gm.sp
+.include ../circuit/ringclock_bias.sp
+
 .param frequency=4.6g
 .param cline=615f
 .param lhalf='1/((2*3.14159265*frequency)**2*cline)'

@@ -1,5 +1,7 @@
 ringclock_range capacitance, branch q, terminal voltage and common-mode admittance
 
+.include ../circuit/ringclock_range.sp
+
 .param line_level=0.6 line_swing=0.4 source_resistance=10
 
 * supply

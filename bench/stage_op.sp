@@ -1,5 +1,8 @@
 ringclock_gm operating point and saturation margins at the self-biased ring level
 
+.include ../circuit/ringclock_gm.sp
+.include ../circuit/ringclock_bias.sp
+
 * supplies and bias
 vsupply vdd 0 {vdd}
 vstage vdd_stage 0 {vdd}

@@ -1,0 +1,28 @@
+ringclock high range, growth of the clockwise wave and the in-phase modes
+
+* supply and bench reference
+vdd vdd 0 {vdd}
+iref 0 irefp dc 100u
+rref irefp 0 1meg
+
+* controls through 50 ohm, en rises at 1 ns
+ven enp 0 pulse(0 {vdd} 1n 50p 50p 100n 200n)
+ren enp en 50
+vlow lowp 0 0
+rlow lowp low 50
+
+.include ../circuit/ringclock.sp
+xdut vdd 0 en low irefp ck0 ck90 ck180 ck270 ringclock
+cl0 ck0 0 50f
+cl90 ck90 0 50f
+cl180 ck180 0 50f
+cl270 ck270 0 50f
+
+* kick on one node, about 50 uV, which reaches every mode of the ring
+ikick 0 xdut.a0 pulse(0 2u 1.6n 10p 10p 20p 100n)
+
+.save v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.a5) v(xdut.a6) v(xdut.a7)
++ v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7)
+.tran 1p 2.3n
+.include modes.inc
+.end

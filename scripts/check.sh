@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# What CI runs: the measurement cases, then signoff on every configuration, then the open list.
+set -uo pipefail
+cd "$(dirname "$0")/.."
+
+passed=0
+failed=0
+start=$(date +%s)
+
+if python3 tests/run_cases.py; then
+  passed=$((passed + 1))
+else
+  failed=$((failed + 1))
+fi
+
+for config in signoff/*.toml; do
+  case "$config" in *.limits.toml) continue ;; esac
+  name=$(basename "$config" .toml)
+  /usr/bin/time -f "signoff $name: wall %e s, cpu %U s" signoff run "$config" 2>&1 | tee "build/signoff_$name.txt"
+  verdict=$(tail -n 1 "build/signoff_$name.txt")
+  case "$verdict" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
+    *) failed=$((failed + 1)); echo "signoff $name: $verdict" ;;
+  esac
+done
+
+echo
+echo "open items (signoff/pending):"
+cat signoff/pending
+echo
+echo "check wall time: $(( $(date +%s) - start )) s"
+echo "$passed passed, $failed failed"
+[ "$failed" -eq 0 ]
