@@ -1,4 +1,4 @@
-* growth of the clockwise wave and of the in-phase modes after a kick on a0, in the linear range
+* growth of the clockwise wave and of the in-phase modes after kicks on section 0, in the linear range
 .control
 run
 
@@ -28,13 +28,13 @@ let d6 = v(xdut.a6) - v(xdut.b6)
 let d7 = v(xdut.a7) - v(xdut.b7)
 let wave = sqrt((d0*d0 + d1*d1 + d2*d2 + d3*d3 + d4*d4 + d5*d5 + d6*d6 + d7*d7)/8)
 
-* two windows after the kick at 1.6 ns, while the wave is still far below a millivolt
-meas tran wave1 avg wave from=1.7n to=1.95n
-meas tran wave2 avg wave from=1.95n to=2.2n
-meas tran inphase1 avg inphase from=1.7n to=1.95n
-meas tran inphase2 avg inphase from=1.95n to=2.2n
-let sigma_cw_per_ns = ln(wave2/wave1)/0.25
-let sigma_inphase_per_ns = ln(inphase2/inphase1)/0.25
+* two windows after the kicks at 1.6 ns, while both are still small signals
+meas tran wave1 avg wave from=1.7n to=2.0n
+meas tran wave2 avg wave from=2.0n to=2.3n
+meas tran inphase1 avg inphase from=1.7n to=2.0n
+meas tran inphase2 avg inphase from=2.0n to=2.3n
+let sigma_cw_per_ns = ln(wave2/wave1)/0.3
+let sigma_inphase_per_ns = ln(inphase2/inphase1)/0.3
 let inphase_margin_per_ns = sigma_cw_per_ns - sigma_inphase_per_ns
 print sigma_cw_per_ns sigma_inphase_per_ns inphase_margin_per_ns
 .endc

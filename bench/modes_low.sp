@@ -18,11 +18,14 @@ cl90 ck90 0 50f
 cl180 ck180 0 50f
 cl270 ck270 0 50f
 
-* kick on one node, about 50 uV, which reaches every mode of the ring
-ikick 0 xdut.a0 pulse(0 2u 1.6n 10p 10p 20p 100n)
+* kicks on section 0: about 10 mV in phase on both conductors, about 50 uV on the pair
+ikick_common_a 0 xdut.a0 pulse(0 400u 1.6n 10p 10p 20p 100n)
+ikick_common_b 0 xdut.b0 pulse(0 400u 1.6n 10p 10p 20p 100n)
+ikick_pair_a 0 xdut.a0 pulse(0 2u 1.6n 10p 10p 20p 100n)
+ikick_pair_b xdut.b0 0 pulse(0 2u 1.6n 10p 10p 20p 100n)
 
 .save v(xdut.a0) v(xdut.a1) v(xdut.a2) v(xdut.a3) v(xdut.a4) v(xdut.a5) v(xdut.a6) v(xdut.a7)
 + v(xdut.b0) v(xdut.b1) v(xdut.b2) v(xdut.b3) v(xdut.b4) v(xdut.b5) v(xdut.b6) v(xdut.b7)
-.tran 1p 2.3n
+.tran 1p 2.4n
 .include modes.inc
 .end

@@ -1,59 +1,80 @@
 .subckt ringclock_buf ina inb outa outb vdd vss
 
-* input coupling
-xca ina ga cap_cmim w=10u l=10u                   ; about 150 fF, three times the gate load
-xcb inb gb cap_cmim w=10u l=10u
-xra ga mid vss rhigh w=0.5u l=7u                  ; about 23 kohm to the trip point
-xrb gb mid vss rhigh w=0.5u l=7u
+* pmos gate bias
+* The split gates let both devices of each stage conduct at 1.08 V and -20 C, where Vtn + Vtp is above
+* the supply and a self-biased inverter sits in weak inversion. Every stage is AC-coupled, so no
+* stage needs the previous one's DC level.
+xpbias pbias pbias vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xrbias pbias vss vss rhigh w=0.5u l=3.5u               ; sets the current of every stage
 
-* duty-cycle feedback
-* Each gate is pulled towards the opposite output through about 90 kohm, so a static
-* offset anywhere in the path is taken out of the duty cycle. A lower resistance makes the loop ring.
-xfa ga outb vss rhigh w=0.5u l=30u
-xfb gb outa vss rhigh w=0.5u l=30u
+* input stage a
+xcn1a ina n1a cap_cmim w=5.5u l=5.5u             ; about 45 fF
+xcp1a ina p1a cap_cmim w=7.5u l=7.5u             ; about 85 fF
+xrn1a d1a n1a vss rhigh w=0.5u l=8u              ; nmos self-biased from its drain
+xrp1a pbias p1a vss rhigh w=0.5u l=20u
+xn1a d1a n1a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xp1a d1a p1a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; eight times the bias device
 
-* input inverters
-xn0a da ga vss vss sg13_lv_nmos w=8u l=0.2u ng=4  ; area for threshold matching
-xp0a da ga vdd vdd sg13_lv_pmos w=12u l=0.2u ng=6
-xn0b db gb vss vss sg13_lv_nmos w=8u l=0.2u ng=4
-xp0b db gb vdd vdd sg13_lv_pmos w=12u l=0.2u ng=6
+* second stage a
+xcn2a d1a n2a cap_cmim w=4.5u l=4.5u
+xcp2a d1a p2a cap_cmim w=6u l=6u
+xrn2a d2a n2a vss rhigh w=0.5u l=8u
+xrp2a pbias p2a vss rhigh w=0.5u l=20u
+xn2a d2a n2a vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp2a d2a p2a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
 
-* common-mode feedback
-xma da mid vss rhigh w=0.5u l=3u
-xmb db mid vss rhigh w=0.5u l=3u
+* third stage a
+xcn3a d2a n3a cap_cmim w=6u l=6u
+xcp3a d2a p3a cap_cmim w=8u l=8u
+xrn3a d3a n3a vss rhigh w=0.5u l=8u
+xrp3a pbias p3a vss rhigh w=0.5u l=20u
+xn3a d3a n3a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xp3a d3a p3a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
 
-* chain to outa
-xn1a ea db vss vss sg13_lv_nmos w=3u l=0.2u ng=2  ; same length and ratio as the input inverter, same trip point
-xp1a ea db vdd vdd sg13_lv_pmos w=4.5u l=0.2u ng=2
-xn2a fa ea vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xp2a fa ea vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xn3a ha fa vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp3a ha fa vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xn4a outa ha vss vss sg13_lv_nmos w=8u l=0.13u ng=4 ; 50 fF rail to rail at 5.2 GHz, slow
-xp4a outa ha vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+* output stage a
+xc4a d3a g4a cap_cmim w=9u l=9u                  ; about 120 fF
+xr4a outa g4a vss rhigh w=0.5u l=8u
+xn4a outa g4a vss vss sg13_lv_nmos w=9u l=0.13u ng=6  ; 50 fF to 90% of vdd at 4.6 GHz, slow
+xp4a outa g4a vdd vdd sg13_lv_pmos w=18u l=0.13u ng=12
 
-* chain to outb
-xn1b eb da vss vss sg13_lv_nmos w=3u l=0.2u ng=2
-xp1b eb da vdd vdd sg13_lv_pmos w=4.5u l=0.2u ng=2
-xn2b fb eb vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xp2b fb eb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
-xn3b hb fb vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp3b hb fb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-xn4b outb hb vss vss sg13_lv_nmos w=8u l=0.13u ng=4
-xp4b outb hb vdd vdd sg13_lv_pmos w=16u l=0.13u ng=8
+* input stage b
+xcn1b inb n1b cap_cmim w=5.5u l=5.5u             ; about 45 fF
+xcp1b inb p1b cap_cmim w=7.5u l=7.5u             ; about 85 fF
+xrn1b d1b n1b vss rhigh w=0.5u l=8u              ; nmos self-biased from its drain
+xrp1b pbias p1b vss rhigh w=0.5u l=20u
+xn1b d1b n1b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xp1b d1b p1b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; eight times the bias device
+
+* second stage b
+xcn2b d1b n2b cap_cmim w=4.5u l=4.5u
+xcp2b d1b p2b cap_cmim w=6u l=6u
+xrn2b d2b n2b vss rhigh w=0.5u l=8u
+xrp2b pbias p2b vss rhigh w=0.5u l=20u
+xn2b d2b n2b vss vss sg13_lv_nmos w=2u l=0.13u ng=2
+xp2b d2b p2b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+
+* third stage b
+xcn3b d2b n3b cap_cmim w=6u l=6u
+xcp3b d2b p3b cap_cmim w=8u l=8u
+xrn3b d3b n3b vss rhigh w=0.5u l=8u
+xrp3b pbias p3b vss rhigh w=0.5u l=20u
+xn3b d3b n3b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
+xp3b d3b p3b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+
+* output stage b
+xc4b d3b g4b cap_cmim w=9u l=9u                  ; about 120 fF
+xr4b outb g4b vss rhigh w=0.5u l=8u
+xn4b outb g4b vss vss sg13_lv_nmos w=9u l=0.13u ng=6  ; 50 fF to 90% of vdd at 4.6 GHz, slow
+xp4b outb g4b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=12
 
 * wire loads
 xwina ina vss cparasitic c=3f
 xwinb inb vss cparasitic c=3f
-xwga ga vss cparasitic c=2f
-xwgb gb vss cparasitic c=2f
-xwda da vss cparasitic c=3f
-xwdb db vss cparasitic c=3f
-xwmid mid vss cparasitic c=2f
-xwea ea vss cparasitic c=2f
-xweb eb vss cparasitic c=2f
-xwfa fa vss cparasitic c=2f
-xwfb fb vss cparasitic c=2f
-xwha ha vss cparasitic c=3f
-xwhb hb vss cparasitic c=3f
+xwd1a d1a vss cparasitic c=2f
+xwd1b d1b vss cparasitic c=2f
+xwd2a d2a vss cparasitic c=2f
+xwd2b d2b vss cparasitic c=2f
+xwd3a d3a vss cparasitic c=2f
+xwd3b d3b vss cparasitic c=2f
+xwbias pbias vss cparasitic c=3f
 .ends

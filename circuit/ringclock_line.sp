@@ -1,9 +1,9 @@
 .subckt ringclock_line a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 vss
-.param lcond=300p               ; half of the differential section inductance
+.param lcond=280p               ; half of the differential section inductance, 560 pH
 .param rcond='2*3.14159265*4.5e9*lcond/8' ; q of 8 at 4.5 GHz
-.param cline=79f                ; loaded node capacitance less the core
+.param cline=60f                ; loaded node capacitance less the core
 .param cbuf=30f                 ; tap buffer input, taken off the line at the taps
-.param rshunt='2*100/(2*3.14159265*4.5e9*615f)' ; shunt q of 100 across the pair
+.param rshunt='2*100/(2*3.14159265*4.5e9*667f)' ; shunt q of 100 across the pair, 667 fF loaded in the high range
 
 * series branches, a7 and b7 cross over into b0 and a0
 ra0 a0 ma0 {rcond}

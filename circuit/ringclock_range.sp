@@ -1,5 +1,5 @@
 .subckt ringclock_range a b low vdd vss
-.param side=23.8u   ; trimmed for the low-range frequency
+.param side=24.8u   ; trimmed for the low-range frequency
 
 * range capacitors
 xcapa a pa cap_cmim w={side} l={side}      ; about 850 fF, adds about 740 fF a conductor in the low range
@@ -9,8 +9,8 @@ xcapb b pb cap_cmim w={side} l={side}
 xswitch pa gate pb vss sg13_lv_nmos w=200u l=0.13u ng=40   ; about 3.1 ohm at tt, branch q 25 at ss 85 C 1.08 V, off load 115 fF at slow
 
 * plates at vss when on
-xpulla pa gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1
-xpullb pb gate vss vss sg13_lv_nmos w=1u l=0.13u ng=1
+xpulla pa gate vss vss sg13_lv_nmos w=24u l=0.13u ng=6   ; about 30 ohm, damps the in-phase modes through the capacitors in the low range
+xpullb pb gate vss vss sg13_lv_nmos w=24u l=0.13u ng=6
 
 * plates near vdd/2 when off
 xrtop vdd mid vss rhigh w=0.5u l=34u b=0      ; about 110 kohm

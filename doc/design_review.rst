@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan,
+and a second set of cases was worked from the plan later. Each finding below has its failing case,
+its severity, what was done and the test or run that covers it. Figures are schematic unless said
+otherwise, and name the run that made them: "signoff run" is ``signoff run signoff/ringclock.toml``
+on this design, "sweep" is ``make sweep`` (recorded in ``doc/runs``).
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - O1
+     - A single offset section is a rank-one term: one standing-wave mix of the two directions sees
+       no offset and grows as fast as a ring without one, so noise picks the direction.
+     - blocks the rotation rows
+     - Offset in every section: stage k senses node k-1 and drives node k, stage 0 senses b7 and a7
+       through the crossover.
+     - rows cw_high, cw_low and their mismatch rows; sweep over 16 seeds; fault sense_downstream
+   * - O2
+     - With the same R/L and G/C everywhere, every Mobius mode grows at the same rate, so a seed can
+       settle on the third harmonic.
+     - blocks freq_high in some seeds
+     - Same fix as O1: the upstream sense gives mode n the gain cos(n x 22.5 degrees).
+     - rows freq_high and freq_low; the sweep checks every run's window
+   * - O3
+     - A 5 fF single-ended buffer input gives about 8.4 degrees at 3 sigma in the low range.
+     - blocks phase_low_mismatch
+     - One decision per tap pair, about 40 fF a conductor, with the line's capacitance reduced by the
+       same amount at the taps.
+     - rows phase_high_mismatch and phase_low_mismatch (8 samples); buf_offset_sigma (20 samples)
+   * - O4
+     - With tails switched off, nbias charges from 0 V on 100 uA at enable: 4.5 to 45 ns.
+     - blocks the start rows
+     - The reference diodes stay on and en drives switches. See C2 for the gate charge that remained.
+     - row bias_enable; rows start_high and start_low
+   * - O5
+     - 7 mS of gain and 150 fF of stage capacitance do not go together; the line capacitance would
+       turn negative.
+     - margin
+     - L_d set from the measured core. The stage adds 168 fF a conductor (gm bench, typical), and with
+       L_d = 600 pH the line keeps 79 fF a conductor, 49 fF at the taps.
+     - gm bench (cstage_high_ff); row freq_high at typical
+   * - L1
+     - As O1, from the rank-one argument: all eight mismatch samples come out clockwise in 0.4% of
+       seeds.
+     - blocks the rotation rows
+     - As O1.
+     - as O1
+   * - L2
+     - At ss, 1.08 V, -20 C a tail under a dc-coupled pair needs about 1.25 V, and the low range does
+       not start.
+     - blocks the slow rows in the low range
+     - The nmos gates are ac-coupled, so no gate-source voltage stands in the stack. A tail was put back
+       (see D1) with its pair's gates biased 250 mV above a pair device, so the stack is the pmos
+       switch, the pmos, the pair and the tail.
+     - rows stage_headroom and stage_current_slow; start_low and swing_low at slow
+   * - L3
+     - As O4, for eight tail gates of about 1.2 pF on 100 uA.
+     - blocks the start rows
+     - As O4, and the tail gates never switch (D1).
+     - as O4
+   * - L4
+     - As O3, at the slow corner.
+     - blocks the phase mismatch rows
+     - As O3, input offset sigma at most 3.5 mV.
+     - as O3
+   * - L5
+     - At fast in the high range the off switch's plates, held at vdd, swing to about 1.72 V.
+     - margin (reliability)
+     - Plates near vdd/2 when off, pulled to vss when on.
+     - row range_terminal_voltage
+   * - B1
+     - The phase budget added corner and mismatch terms that never meet in one row.
+     - blocks phase_low_mismatch
+     - Corner rows and mismatch rows budgeted apart, random terms in quadrature.
+     - as O3
+   * - B2
+     - Bias settling of 8 ns, and growth budgeted only at typical.
+     - blocks the start rows
+     - As O4, with a slow-corner bar of 7 mS differential negative conductance a stage.
+     - row stage_gdiff_slow (open, see doc/notes/stage-gain-slow.rst); start rows at slow
+   * - B3
+     - The gain stage loads about 330 fF, not 150 fF.
+     - margin
+     - As O5.
+     - as O5
+   * - B4
+     - The low-range parallel resistance is 389 ohm at typical and 350 ohm at slow, so the slow swing
+       margin is 30%.
+     - margin
+     - 1.5 mA a stage, held by the tail, with a slow-corner bar of 1.2 mA.
+     - rows stage_current_slow and swing_low
+   * - B5
+     - The longest run and a CI run take longer than planned.
+     - margin
+     - Full transients of 30 ns only; the CI wall time is recorded in the README.
+     - CI run timed on a clean clone
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - C1
+     - The in-phase pattern that alternates in sign from section to section (about 23 GHz) gets the
+       full gain of every pair and is hardly loaded by the range capacitors, so in the low range it
+       can outgrow the clockwise wave. The case held: the first-cut ring settled in that mode in the
+       low range (doc/notes/inphase-mode-low-range.rst).
+     - blocks every row in the low range
+     - A damper in every section (ringclock_damp). With it, every in-phase pattern that the stages feed
+       decays: -6.5/ns in the high range and -11.5/ns in the low range, against clockwise growth of 8.3
+       and 3.0/ns. Without it the same design gives +2.8 and +1.8/ns (modes benches at typical).
+     - rows inphase_high and inphase_low; fault damper_kilohm
+   * - C2
+     - At enable the line falls from vdd and 16 gate couplings pull the nmos gates down, and only the
+       100 uA reference recharges them: about 21 ns. The case held: the first-cut ring started 15 ns
+       after enable at typical (doc/notes/start-up-gate-dip.rst).
+     - blocks the start rows
+     - Fixed at the cause rather than by a larger reference: the line is clamped at its working level
+       while disabled, so little gate charge moves at enable, and the reference stays at 100 uA.
+     - row bias_enable; rows start_high and start_low at slow
+
+Departures from the plan
+------------------------
+
+D1, gain stage. The plan had an nmos source switch in each nmos source and no tail. Measured on the
+first cuts, that stage either slewed its line for 10 ns after enable (C2) or, without a tail, drew
+2.7 mA a section in oscillation and 23.4 mA in all (doc/notes/class-ab-current.rst). The stage now has
+a pmos enable switch, a pmos pair with dc-coupled gates, an nmos pair with ac-coupled gates, an nmos
+enable switch and a shared nmos tail of 1.5 mA mirrored from iref, plus a clamp to vcm on each drive
+node. Its ports are ``da db sa sb nbias ntail vcm en enb vdd vss``, and ringclock_bias has
+``iref en nbias vcm en_int enb vdd vss``. The tail sits at the edge of saturation at typical and in
+triode at slow, where the stage current follows nbias (1.40 mA at slow, stage_op bench).
+
+D2, in-phase damper. ringclock_damp is a new cell in the core, one a section (C1).
+
+D3, range switch. The kit's switch gives about 2.8 ohm at 220 um, not 6 ohm, so the switch is 200 um,
+which keeps the off capacitance at 115 fF at slow and the branch Q at 29 (range bench).
+
+D4, tap buffer. A tailed pair does not fit 1.08 V at ss, so each input is ac-coupled into a
+self-biased inverter, with duty-cycle feedback between the two sides.

@@ -1,0 +1,18 @@
+In-phase mode took the ring in the low range
+============================================
+
+The first ring with both conductors free in common mode settled in the low range with
+1 mV of differential swing at the taps and 21.7 mA of supply current (typical, schematic,
+first-cut cells without dampers). Every section's pair swung with a and b together, alternating in
+sign from section to section, near 23 GHz.
+
+The in-phase patterns of 135 and 180 degrees a section fit the crossover, and for them every gate
+sees the inverse of its drain, so the pairs give them full gain. The range capacitors join a to b
+through the series switch and hardly load them, while the clockwise wave in the low range carries
+the whole 1355 fF a conductor and grows about four times slower.
+
+Each section now carries ringclock_damp: two 250 fF cap_cmim from a and b into a shared 14 ohm
+rsil to vss. The pair sees only the capacitance, which is counted in the line's share. The in-phase
+path sees the resistor, which is matched to the capacitors' reactance near 22 GHz. The benches
+modes_high and modes_low measure the growth rates, and the planted fault damper_kilohm shows that
+the rows catch a damper resistor of the wrong size.
