@@ -4,68 +4,70 @@
 * The split gates let both devices of each stage conduct at 1.08 V and -20 C, where Vtn + Vtp is above
 * the supply and a self-biased inverter sits in weak inversion. Every stage is AC-coupled, so no
 * stage needs the previous one's DC level.
-xpbias pbias pbias vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
-xrbias pbias vss vss rhigh w=0.5u l=3.5u               ; sets the current of every stage
+* Every device is 0.2 um long. The kit's 2 nm length mismatch moves the current of a 0.13 um device near its
+* trip point by about 2%, and that was the largest part of the skew between the two chains.
+xpbias pbias pbias vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 ; same length as the stage pmos it mirrors into
+xrbias pbias vss vss rhigh w=0.5u l=4.5u               ; sets the current of every stage
 
 * input stage a
 xcn1a ina n1a cap_cmim w=5.5u l=5.5u             ; about 45 fF
-xcp1a ina p1a cap_cmim w=7.5u l=7.5u             ; about 85 fF
+xcp1a ina p1a cap_cmim w=8.5u l=8.5u             ; about 110 fF, input near 33 fF at tt
 xrn1a d1a n1a vss rhigh w=0.5u l=8u              ; nmos self-biased from its drain
 xrp1a pbias p1a vss rhigh w=0.5u l=20u
-xn1a d1a n1a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp1a d1a p1a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; eight times the bias device
+xn1a d1a n1a vss vss sg13_lv_nmos w=4u l=0.2u ng=3
+xp1a d1a p1a vdd vdd sg13_lv_pmos w=12u l=0.2u ng=8 ; eight times the bias device
 
 * second stage a
-xcn2a d1a n2a cap_cmim w=4.5u l=4.5u
-xcp2a d1a p2a cap_cmim w=6u l=6u
+xcn2a d1a n2a cap_cmim w=5u l=5u
+xcp2a d1a p2a cap_cmim w=7.5u l=7.5u
 xrn2a d2a n2a vss rhigh w=0.5u l=8u
 xrp2a pbias p2a vss rhigh w=0.5u l=20u
-xn2a d2a n2a vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xp2a d2a p2a vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn2a d2a n2a vss vss sg13_lv_nmos w=3u l=0.2u ng=2
+xp2a d2a p2a vdd vdd sg13_lv_pmos w=9u l=0.2u ng=6
 
 * third stage a
-xcn3a d2a n3a cap_cmim w=6u l=6u
-xcp3a d2a p3a cap_cmim w=8u l=8u
+xcn3a d2a n3a cap_cmim w=9u l=9u
+xcp3a d2a p3a cap_cmim w=12u l=12u
 xrn3a d3a n3a vss rhigh w=0.5u l=8u
 xrp3a pbias p3a vss rhigh w=0.5u l=20u
-xn3a d3a n3a vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp3a d3a p3a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xn3a d3a n3a vss vss sg13_lv_nmos w=6u l=0.2u ng=4 ; drives the output gates through their coupling
+xp3a d3a p3a vdd vdd sg13_lv_pmos w=18u l=0.2u ng=12
 
 * output stage a
-xc4a d3a g4a cap_cmim w=9u l=9u                  ; about 120 fF
+xc4a d3a g4a cap_cmim w=14u l=14u                ; about 290 fF, four times the output gates
 xr4a outa g4a vss rhigh w=0.5u l=8u
-xn4a outa g4a vss vss sg13_lv_nmos w=9u l=0.13u ng=6  ; 50 fF to 90% of vdd at 4.6 GHz, slow
-xp4a outa g4a vdd vdd sg13_lv_pmos w=18u l=0.13u ng=12
+xn4a outa g4a vss vss sg13_lv_nmos w=8u l=0.2u ng=5
+xp4a outa g4a vdd vdd sg13_lv_pmos w=24u l=0.2u ng=16 ; 50 fF to 90% of vdd at 4.6 GHz, tt and fast
 
 * input stage b
 xcn1b inb n1b cap_cmim w=5.5u l=5.5u             ; about 45 fF
-xcp1b inb p1b cap_cmim w=7.5u l=7.5u             ; about 85 fF
+xcp1b inb p1b cap_cmim w=8.5u l=8.5u             ; about 110 fF, input near 33 fF at tt
 xrn1b d1b n1b vss rhigh w=0.5u l=8u              ; nmos self-biased from its drain
 xrp1b pbias p1b vss rhigh w=0.5u l=20u
-xn1b d1b n1b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp1b d1b p1b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4 ; eight times the bias device
+xn1b d1b n1b vss vss sg13_lv_nmos w=4u l=0.2u ng=3
+xp1b d1b p1b vdd vdd sg13_lv_pmos w=12u l=0.2u ng=8 ; eight times the bias device
 
 * second stage b
-xcn2b d1b n2b cap_cmim w=4.5u l=4.5u
-xcp2b d1b p2b cap_cmim w=6u l=6u
+xcn2b d1b n2b cap_cmim w=5u l=5u
+xcp2b d1b p2b cap_cmim w=7.5u l=7.5u
 xrn2b d2b n2b vss rhigh w=0.5u l=8u
 xrp2b pbias p2b vss rhigh w=0.5u l=20u
-xn2b d2b n2b vss vss sg13_lv_nmos w=2u l=0.13u ng=2
-xp2b d2b p2b vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2
+xn2b d2b n2b vss vss sg13_lv_nmos w=3u l=0.2u ng=2
+xp2b d2b p2b vdd vdd sg13_lv_pmos w=9u l=0.2u ng=6
 
 * third stage b
-xcn3b d2b n3b cap_cmim w=6u l=6u
-xcp3b d2b p3b cap_cmim w=8u l=8u
+xcn3b d2b n3b cap_cmim w=9u l=9u
+xcp3b d2b p3b cap_cmim w=12u l=12u
 xrn3b d3b n3b vss rhigh w=0.5u l=8u
 xrp3b pbias p3b vss rhigh w=0.5u l=20u
-xn3b d3b n3b vss vss sg13_lv_nmos w=4u l=0.13u ng=2
-xp3b d3b p3b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
+xn3b d3b n3b vss vss sg13_lv_nmos w=6u l=0.2u ng=4 ; drives the output gates through their coupling
+xp3b d3b p3b vdd vdd sg13_lv_pmos w=18u l=0.2u ng=12
 
 * output stage b
-xc4b d3b g4b cap_cmim w=9u l=9u                  ; about 120 fF
+xc4b d3b g4b cap_cmim w=14u l=14u                ; about 290 fF, four times the output gates
 xr4b outb g4b vss rhigh w=0.5u l=8u
-xn4b outb g4b vss vss sg13_lv_nmos w=9u l=0.13u ng=6  ; 50 fF to 90% of vdd at 4.6 GHz, slow
-xp4b outb g4b vdd vdd sg13_lv_pmos w=18u l=0.13u ng=12
+xn4b outb g4b vss vss sg13_lv_nmos w=8u l=0.2u ng=5
+xp4b outb g4b vdd vdd sg13_lv_pmos w=24u l=0.2u ng=16 ; 50 fF to 90% of vdd at 4.6 GHz, tt and fast
 
 * wire loads
 xwina ina vss cparasitic c=3f

@@ -48,7 +48,7 @@ Findings on the plan
        turn negative.
      - margin
      - L_d set from the measured core. The stage adds 168 fF a conductor (gm bench, typical), and with
-       L_d = 600 pH the line keeps 79 fF a conductor, 49 fF at the taps.
+       L_d = 560 pH the line keeps 60 fF a conductor, 30 fF at the taps.
      - gm bench (cstage_high_ff); row freq_high at typical
    * - L1
      - As O1, from the rank-one argument: all eight mismatch samples come out clockwise in 0.4% of
@@ -124,10 +124,13 @@ Cases from the second review
        can outgrow the clockwise wave. The case held: the first-cut ring settled in that mode in the
        low range (doc/notes/inphase-mode-low-range.rst).
      - blocks every row in the low range
-     - A damper in every section (ringclock_damp). With it, every in-phase pattern that the stages feed
-       decays: -6.5/ns in the high range and -11.5/ns in the low range, against clockwise growth of 8.3
-       and 3.0/ns. Without it the same design gives +2.8 and +1.8/ns (modes benches at typical).
-     - rows inphase_high and inphase_low; fault damper_kilohm
+     - A damper in every section (ringclock_damp), and range-cell plate pull-downs of about 30 ohm
+       that damp the same modes through the range capacitors in the low range. Every in-phase pattern
+       that the stages feed now decays, at -12.9 to -19.4/ns in the high range and -12.7 to -20.5/ns
+       in the low range over the three corners, while the clockwise wave grows at 5.9 to 8.2 and 0.9
+       to 2.3/ns (modes benches, signoff sim, schematic). With the damper resistor planted a hundred
+       times too long, the high range's in-phase modes grow at +3.0 to +4.7/ns.
+     - rows inphase_high, inphase_low, inphase_decay_high and inphase_decay_low; fault damper_kilohm
    * - C2
      - At enable the line falls from vdd and 16 gate couplings pull the nmos gates down, and only the
        100 uA reference recharges them: about 21 ns. The case held: the first-cut ring started 15 ns
@@ -149,7 +152,9 @@ node. Its ports are ``da db sa sb nbias ntail vcm en enb vdd vss``, and ringcloc
 ``iref en nbias vcm en_int enb vdd vss``. The tail sits at the edge of saturation at typical and in
 triode at slow, where the stage current follows nbias (1.40 mA at slow, stage_op bench).
 
-D2, in-phase damper. ringclock_damp is a new cell in the core, one a section (C1).
+D2, in-phase damping. ringclock_damp is a new cell in the core, one a section, and the range cell's
+plate pull-downs are sized to damp as well (C1). The dampers' 320 fF is counted in the line's share,
+so L_d is 560 pH and the line keeps 60 fF a conductor, 30 fF at the taps.
 
 D3, range switch. The kit's switch gives about 2.8 ohm at 220 um, not 6 ohm, so the switch is 200 um,
 which keeps the off capacitance at 115 fF at slow and the branch Q at 29 (range bench).

@@ -49,5 +49,7 @@ done
 # all runs, one thread each
 xargs -P "$jobs" -L 1 sh -c 'cd "$1" && SPICE_USERINIT_DIR="$0" PDK=ihp-sg13g2 ngspice -b run.sp > run.log 2>&1 || true' < "$out/runs.txt"
 
-python3 scripts/sweep_table.py "$out" "$corner" "$seeds" > doc/runs/direction_sweep_$corner.md
+design=$(git log -1 --format=%s 2>/dev/null || echo "working tree")
+[ -z "$(git status --porcelain circuit 2>/dev/null)" ] || design="$design, with uncommitted circuit changes"
+python3 scripts/sweep_table.py "$out" "$corner" "$seeds" "$design" > doc/runs/direction_sweep_$corner.md
 cat doc/runs/direction_sweep_$corner.md

@@ -11,8 +11,15 @@ sees the inverse of its drain, so the pairs give them full gain. The range capac
 through the series switch and hardly load them, while the clockwise wave in the low range carries
 the whole 1355 fF a conductor and grows about four times slower.
 
-Each section now carries ringclock_damp: two 250 fF cap_cmim from a and b into a shared 14 ohm
+Each section now carries ringclock_damp: two 320 fF cap_cmim from a and b into a shared 11 ohm
 rsil to vss. The pair sees only the capacitance, which is counted in the line's share. The in-phase
-path sees the resistor, which is matched to the capacitors' reactance near 22 GHz. The benches
-modes_high and modes_low measure the growth rates, and the planted fault damper_kilohm shows that
-the rows catch a damper resistor of the wrong size.
+path sees the resistor, which is matched to the capacitors' reactance near 22 GHz. The range cell
+also pulls its plates down through about 30 ohm when on, which damps the low range through its own
+capacitors. The benches modes_high and modes_low measure the growth rates, and the planted fault
+damper_kilohm shows that the rows catch a damper resistor of the wrong size.
+
+The first version of the modes benches kicked one node only. At the fast corner the in-phase
+patterns then stayed near 1 uV, where the simulator's own error reads as growth of 7 to 10/ns, and a
+longer run showed that signal wandering without growing. The benches now kick section 0 with about
+10 mV in phase and 50 uV on the pair, so the in-phase signal stays far above that floor. The damper
+was enlarged from 250 fF and 14 ohm, and the pull-downs widened from 1 um, while this was being found.
