@@ -117,7 +117,11 @@ foreach pair pa_gate_off pa_pb_off pb_gate_off pa_vss_off pb_vss_off gate_vss_of
 end
 let swing_on_v = vecmax(v(a_on)) - vecmin(v(a_on))
 let swing_off_v = vecmax(v(a_off)) - vecmin(v(a_off))
-print vmax_term_v vmax_off_v swing_on_v swing_off_v
+let vmax_plate_v = 0
+foreach pair pa_gate_on pa_pb_on pb_gate_on pa_vss_on pb_vss_on pa_gate_off pa_pb_off pb_gate_off pa_vss_off pb_vss_off
+  let vmax_plate_v = vmax_plate_v + ($pair gt vmax_plate_v)*($pair - vmax_plate_v)
+end
+print vmax_term_v vmax_off_v vmax_plate_v swing_on_v swing_off_v
 .endc
 
 .end

@@ -35,8 +35,9 @@ Findings on the plan
    * - O3
      - A 5 fF single-ended buffer input gives about 8.4 degrees at 3 sigma in the low range.
      - blocks phase_low_mismatch
-     - One decision per tap pair, about 40 fF a conductor, with the line's capacitance reduced by the
-       same amount at the taps.
+     - One buffer per tap pair, 33 fF a conductor at typical (buf bench), with the line's capacitance
+       reduced by 30 fF at the taps. The offset is 3.1 mV sigma and the phase error over mismatch 3.05
+       degrees at most (signoff run).
      - rows phase_high_mismatch and phase_low_mismatch (8 samples); buf_offset_sigma (20 samples)
    * - O4
      - With tails switched off, nbias charges from 0 V on 100 uA at enable: 4.5 to 45 ns.
@@ -156,8 +157,13 @@ D2, in-phase damping. ringclock_damp is a new cell in the core, one a section, a
 plate pull-downs are sized to damp as well (C1). The dampers' 320 fF is counted in the line's share,
 so L_d is 560 pH and the line keeps 60 fF a conductor, 30 fF at the taps.
 
-D3, range switch. The kit's switch gives about 2.8 ohm at 220 um, not 6 ohm, so the switch is 200 um,
-which keeps the off capacitance at 115 fF at slow and the branch Q at 29 (range bench).
+D3, range switch. The kit's switch gives about 2.8 ohm at 220 um, not 6 ohm, so the switch is 200 um.
+With the plate pull-downs of D2 the off capacitance is 126.5 fF at slow and the branch Q 28.6 (range
+bench, signoff run).
 
-D4, tap buffer. A tailed pair does not fit 1.08 V at ss, so each input is ac-coupled into a
-self-biased inverter, with duty-cycle feedback between the two sides.
+D4, tap buffer. A tailed pair does not fit 1.08 V at ss, because the threshold sum there is about
+1.24 V. Each input is instead ac-coupled into a chain of four stages with separate ac-coupled nmos and
+pmos gates, the pmos current set by a mirror, every device 0.2 um long against the kit's length
+mismatch (doc/notes/buffer-offset.rst). Each conductor is thus decided against its own average
+rather than against the other conductor, and the two chains share only their bias. With the line's
+a and b in antiphase this gives the same edges, and the cell stays symmetric in a and b.

@@ -9,5 +9,6 @@ current, but then the low range did not start.
 
 The stage now shares one nmos tail between its two nmos devices, mirrored from iref at 1.5 mA.
 The tail caps the current at any swing, and the line swing in the low range settles where the
-tail current and the line's parallel resistance put it. The supply current is now about 18 mA with
-the buffers (osc_high and osc_low at typical).
+tail current and the line's parallel resistance put it. The supply current with the buffers is now
+19.1 mA in the high range and 18.7 mA in the low range (osc_high and osc_low at typical, signoff
+run, schematic).

@@ -8,4 +8,5 @@ slow (schematic).
 Attempt one, recorded here, widened the nmos pair from 24 um to 36 and 48 um in a copy of the
 cell. At slow this gave 6.4 and 6.7 mS, with 20 and 36 fF more on every line node, so it was not
 kept. The row stays open with its best figure. Start-up itself is inside its row with margin: the
-low range starts about 5 ns after enable at the slow corner.
+low range reaches 90% of its amplitude 6.8 ns after enable at the slow corner (osc_low, signoff run,
+schematic).

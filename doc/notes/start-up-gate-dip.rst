@@ -15,4 +15,4 @@ which a scaled replica of one stage half makes in ringclock_bias. Both the pmos 
 enable switches are open while disabled, so the clamps carry only leakage. The replica sits about
 20 mV below the working level, because a small upward step at enable pushes charge into nbias,
 which the diode takes up quickly. A step down drains nbias instead, and nbias recovers slowly.
-Start-up at the slow corner in the low range is now about 5 ns.
+Start-up at the slow corner in the low range is now 6.8 ns (osc_low, signoff run, schematic).
