@@ -1,7 +1,7 @@
 .subckt ringclock_bias iref en nbias vcm en_int enb vdd vss
 
 * tail reference, always on
-xm0 iref iref vss vss sg13_lv_nmos w=6.4u l=0.26u ng=2       ; 16 uA/um at 100 uA, as the stage tails
+xm0 iref iref vss vss sg13_lv_nmos w=6.4u l=0.26u ng=2       ; 100 uA, each stage tail mirrors it about 16 times
 xcn0 iref vss cap_cmim w=15u l=15u                           ; about 340 fF
 
 * gate bias of the pairs, 250 mV above a pair device so the tail keeps its headroom
@@ -12,10 +12,10 @@ xr0 nbias shift vss rppd w=1u l=4.5u                         ; about 1.25 kohm, 
 xm2 shift shift vss vss sg13_lv_nmos w=6.4u l=0.13u ng=2      ; pair current density
 xcn nbias vss cap_cmim w=20u l=20u                           ; about 600 fF
 
-* working level of the line, a sixteenth of a stage half
+* working level of the line, from about a seventeenth of a stage half
 xm3 vcm nbias vs vss sg13_lv_nmos w=1.5u l=0.13u ng=1
 xm4 vs iref vss vss sg13_lv_nmos w=3u l=0.26u ng=1
-xp2 vcm vcm vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1            ; twice the stage density, stands in for the switch and tail drops
+xp2 vcm vcm vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1         ; 2.5x the stage density, 15 to 36 mV under the working level
 xcv vcm vss cap_cmim w=10u l=10u                             ; about 150 fF against the clamp charge
 
 * enable drivers, en_int into eight nmos switches, enb into eight pmos switches and 16 clamps

@@ -2,11 +2,11 @@
 .param side=24.8u   ; trimmed for the low-range frequency
 
 * range capacitors
-xcapa a pa cap_cmim w={side} l={side}      ; about 850 fF, adds about 740 fF a conductor in the low range
+xcapa a pa cap_cmim w={side} l={side}      ; about 920 fF, adds about 810 fF a conductor in the low range
 xcapb b pb cap_cmim w={side} l={side}
 
 * series switch
-xswitch pa gate pb vss sg13_lv_nmos w=200u l=0.13u ng=40   ; about 3.1 ohm at tt, branch q 25 at ss 85 C 1.08 V, off load 115 fF at slow
+xswitch pa gate pb vss sg13_lv_nmos w=200u l=0.13u ng=40   ; about 3 ohm at tt, branch q 29 and off load 127 fF at slow
 
 * plates at vss when on
 xpulla pa gate vss vss sg13_lv_nmos w=24u l=0.13u ng=6   ; about 30 ohm, damps the in-phase modes through the capacitors in the low range

@@ -3,6 +3,7 @@
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
+mkdir -p build
 passed=0
 failed=0
 start=$(date +%s)
@@ -16,11 +17,13 @@ fi
 for config in signoff/*.toml; do
   case "$config" in *.limits.toml) continue ;; esac
   name=$(basename "$config" .toml)
-  /usr/bin/time -f "signoff $name: wall %e s, cpu %U s" signoff run "$config" 2>&1 | tee "build/signoff_$name.txt"
-  verdict=$(tail -n 1 "build/signoff_$name.txt")
+  /usr/bin/time -o "build/time_$name.txt" -f "signoff $name: wall %e s, cpu %U s in ngspice and signoff" \
+    signoff run "$config" 2>&1 | tee "build/signoff_$name.txt"
+  cat "build/time_$name.txt"
+  verdict=$(grep -E '^SIGNOFF ' "build/signoff_$name.txt" | tail -n 1)
   case "$verdict" in
     "SIGNOFF PASS"*|"SIGNOFF OPEN"*) passed=$((passed + 1)) ;;
-    *) failed=$((failed + 1)); echo "signoff $name: $verdict" ;;
+    *) failed=$((failed + 1)); echo "signoff $name: ${verdict:-no verdict line}" ;;
   esac
 done
 

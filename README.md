@@ -9,9 +9,10 @@ quadrature accuracy at the buffer outputs.
 
 Every section has a cross-coupled inverter pair whose gates sense the section upstream of the node
 that its drains drive, so only the clockwise wave gains (the offset-CCIP technique, applied in every
-section). The nmos gates are ac-coupled and the pair shares one nmos tail, so the stage current is
-fixed at 1.5 mA and no gate-source voltage stands in the stack. While disabled, the line is clamped at
-its working level, so that enable moves no gate charge. Each section also carries a switched
+section). The nmos gates are ac-coupled, so no gate-source voltage stands in the stack, and the two
+nmos devices share one tail mirrored from iref, so the stage current (1.6 mA at typical) does not grow
+with the swing. While disabled, the line is clamped near its working level, so that little gate
+charge moves at enable. Each section also carries a switched
 cap_cmim pair for the range and a damper that takes the energy out of in-phase modes of the ring.
 
 ```
@@ -77,7 +78,9 @@ printed at the end of every check.
 | `make sweep` | the direction sweep over 16 noise seeds at typical, written to `doc/runs/` (`sweep-slow`, `sweep-fast` at the other corners) |
 | `make plots` | the waveform plots in `doc/img/` |
 
-CI_TIME
+`make check` on a clean clone took 506 s on this machine's 8 cores, of which the sign-off run used
+3353 CPU-seconds, so the 30-minute aim holds on 8 cores only (about 30 minutes are to be expected on
+2). The longest single transient, osc_high at the slow corner, took 130 CPU-seconds.
 
 ## Documents
 
