@@ -25,7 +25,8 @@ Findings on the plan
      - blocks the rotation rows
      - Offset in every section: stage k senses node k-1 and drives node k, stage 0 senses b7 and a7
        through the crossover.
-     - rows cw_high, cw_low and their mismatch rows; sweep over 16 seeds; fault sense_downstream
+     - rows cw_high, cw_low and their mismatch rows; sweep over 16 seeds at three corners, all 96 runs
+       clockwise and all 96 runs of the reversed copy counter-clockwise; fault sense_downstream
    * - O2
      - With the same R/L and G/C everywhere, every Mobius mode grows at the same rate, so a seed can
        settle on the third harmonic.
@@ -127,10 +128,11 @@ Cases from the second review
      - blocks every row in the low range
      - A damper in every section (ringclock_damp), and range-cell plate pull-downs of about 30 ohm
        that damp the same modes through the range capacitors in the low range. Every in-phase pattern
-       that the stages feed now decays, at -12.9 to -19.4/ns in the high range and -12.7 to -20.5/ns
+       that the stages feed now decays, at -14.1 to -18.2/ns in the high range and -12.8 to -21.2/ns
        in the low range over the three corners, while the clockwise wave grows at 5.9 to 8.2 and 0.9
-       to 2.3/ns (modes benches, signoff sim, schematic). With the damper resistor planted a hundred
-       times too long, the high range's in-phase modes grow at +3.0 to +4.7/ns.
+       to 2.3/ns (modes benches, signoff run, schematic). With the damper resistor planted a hundred
+       times too long, the high range's in-phase modes grow at +3.0 to +4.7/ns (modes benches by
+       signoff sim in a patched copy, with the second buffer cut).
      - rows inphase_high, inphase_low, inphase_decay_high and inphase_decay_low; fault damper_kilohm
    * - C2
      - At enable the line falls from vdd and 16 gate couplings pull the nmos gates down, and only the
@@ -148,7 +150,7 @@ D1, gain stage. The plan had an nmos source switch in each nmos source and no ta
 first cuts, that stage either slewed its line for 10 ns after enable (C2) or, without a tail, drew
 2.7 mA a section in oscillation and 23.4 mA in all (doc/notes/class-ab-current.rst). The stage now has
 a pmos enable switch, a pmos pair with dc-coupled gates, an nmos pair with ac-coupled gates, an nmos
-enable switch and a shared nmos tail of 1.5 mA mirrored from iref, plus a clamp to vcm on each drive
+enable switch and a shared nmos tail mirrored from iref (1.6 mA at typical), plus a clamp to vcm on each drive
 node. Its ports are ``da db sa sb nbias ntail vcm en enb vdd vss``, and ringclock_bias has
 ``iref en nbias vcm en_int enb vdd vss``. The tail sits at the edge of saturation at typical and in
 triode at slow, where the stage current follows nbias (1.40 mA at slow, stage_op bench).
