@@ -5,7 +5,6 @@ JOBS ?= $(shell nproc)
 
 # what CI runs
 check:
-	mkdir -p build
 	scripts/check.sh
 
 test:

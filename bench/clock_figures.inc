@@ -10,7 +10,7 @@ meas tran tten trig v(ck0) val=$&vth rise=1 td=24n targ v(ck0) val=$&vth rise=11
 let period = tten/10
 let freq_ghz = 1e-9/period
 
-* mean rising edge of each phase over three cycles
+* mean of the first and fourth rising edge of each phase
 meas tran e0a when v(ck0)=$&vth rise=1 td=26n
 meas tran e0b when v(ck0)=$&vth rise=4 td=26n
 meas tran e90a when v(ck90)=$&vth rise=1 td=26n

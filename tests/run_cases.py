@@ -4,6 +4,7 @@ Each deck in tests/cases feeds ideal phases and taps into the same measurement t
 tests/cases/expected.txt gives each figure with its tolerance, or says that the case must fail. Cases named in
 tests/known_misses are reported but do not fail the run.
 """
+import os
 import re
 import subprocess
 import sys
@@ -18,7 +19,7 @@ def run(case):
     """The figures a case deck printed, or None where ngspice reported a failure."""
     with tempfile.TemporaryDirectory() as folder:
         done = subprocess.run(["ngspice", "-b", str(HERE / "cases" / f"{case}.sp")], cwd=HERE / "cases",
-                              capture_output=True, text=True, timeout=120, env={"HOME": folder, "PATH": "/usr/local/bin:/usr/bin:/bin"})
+                              capture_output=True, text=True, timeout=120, env={**os.environ, "HOME": folder})
     text = done.stdout + done.stderr
     if done.returncode or FAILURE.search(text):
         return None
