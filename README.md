@@ -79,7 +79,7 @@ printed at the end of every check.
 | `make sweep` | the direction sweep over 16 noise seeds at typical, written to `doc/runs/` (`sweep-slow`, `sweep-fast` at the other corners) |
 | `make plots` | the waveform plots in `doc/img/` |
 
-`make check` on a clean clone took 567 s on this machine's 8 cores, of which the sign-off run used
+`make check` on a clean clone took 567 and 592 s in two runs on this machine's 8 cores; the sign-off run used
 3666 CPU-seconds, so the 30-minute aim holds on 8 cores only (about 32 minutes are to be expected on
 2). The longest single transient, osc_high at the slow corner, took 130 CPU-seconds.
 
