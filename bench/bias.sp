@@ -11,7 +11,7 @@ vstage vdd_stage 0 {vdd}
 iref 0 irefp dc 100u
 rref irefp 0 1meg
 
-* en through 50 ohm, rises at 2 ns
+* en through 50 ohm, rises at 2 ns and falls at 102 ns
 ven enp 0 pulse(0 {vdd} 2n 50p 50p 100n 200n)
 ren enp en 50
 xbias irefp en nbias vcm en_int enb vdd 0 ringclock_bias
@@ -45,8 +45,8 @@ cb7 b7 0 {cline}
 .csparam vdd_half='vdd/2'
 
 .control
-save en enb nbias a0 vstage#branch vsupply#branch
-tran 5p 100n
+save en en_int enb nbias a0 vstage#branch vsupply#branch
+tran 5p 106n
 let istage = -vstage#branch/8
 meas tran istage_final avg istage from=90n to=100n
 meas tran ioff avg istage from=1n to=1.9n
@@ -55,13 +55,21 @@ meas tran ten_start when v(en)=$&vdd_half rise=1
 * the current overshoots well past its final value, so ten is the last exit from a 5% band
 let target = ioff + 0.95*(istage_final - ioff)
 meas tran first_end when istage=$&target rise=1
-let outside = abs(istage - istage_final) gt 0.05*istage_final
+let outside = (abs(istage - istage_final) gt 0.05*istage_final) and (time lt 100n)
 let ten_ns = (vecmax(outside*time) - ten_start)*1e9
 let first_cross_ns = (first_end - ten_start)*1e9
 meas tran istage_peak max istage from=2n to=100n
 let stage_final_ma = istage_final*1e3
 let stage_off_ua = ioff*1e6
 let overshoot_pct = (istage_peak/istage_final - 1)*100
-print ten_ns first_cross_ns stage_final_ma stage_off_ua overshoot_pct
+
+* enb must switch before en_int on both edges
+meas tran tint_rise when v(en_int)=$&vdd_half rise=1
+meas tran tenb_fall when v(enb)=$&vdd_half fall=1
+meas tran tint_fall when v(en_int)=$&vdd_half fall=1
+meas tran tenb_rise when v(enb)=$&vdd_half rise=1
+let enb_lead_on_ps = (tint_rise - tenb_fall)*1e12
+let enb_lead_off_ps = (tint_fall - tenb_rise)*1e12
+print ten_ns first_cross_ns stage_final_ma stage_off_ua overshoot_pct enb_lead_on_ps enb_lead_off_ps
 .endc
 .end

@@ -107,21 +107,21 @@ let lowb_vdd_off = vecmax(abs(v(xrange_off.lowb) - v(vdd)))
 let lowb_low_off = vecmax(abs(v(xrange_off.lowb) - v(low_off)))
 let low_vss_off = vecmax(abs(v(low_off)))
 let low_vdd_off = vecmax(abs(v(low_off) - v(vdd)))
-let vmax_term_v = 0
-foreach pair pa_gate_on pa_pb_on pb_gate_on pa_vss_on pb_vss_on gate_vss_on gate_vdd_on gate_lowb_on lowb_vss_on lowb_vdd_on lowb_low_on low_vss_on low_vdd_on pa_gate_off pa_pb_off pb_gate_off pa_vss_off pb_vss_off gate_vss_off gate_vdd_off gate_lowb_off lowb_vss_off lowb_vdd_off lowb_low_off low_vss_off low_vdd_off
-  let vmax_term_v = vmax_term_v + ($pair gt vmax_term_v)*($pair - vmax_term_v)
+
+* plates and switch channel, driven by the line
+let vmax_channel_v = 0
+foreach pair pa_pb_on pa_vss_on pb_vss_on pa_pb_off pa_vss_off pb_vss_off
+  let vmax_channel_v = vmax_channel_v + ($pair gt vmax_channel_v)*($pair - vmax_channel_v)
 end
-let vmax_off_v = 0
-foreach pair pa_gate_off pa_pb_off pb_gate_off pa_vss_off pb_vss_off gate_vss_off gate_vdd_off gate_lowb_off lowb_vss_off lowb_vdd_off lowb_low_off low_vss_off low_vdd_off
-  let vmax_off_v = vmax_off_v + ($pair gt vmax_off_v)*($pair - vmax_off_v)
+
+* every pair across a gate oxide, switch and driver
+let vmax_gate_v = 0
+foreach pair pa_gate_on pb_gate_on gate_vss_on gate_vdd_on gate_lowb_on lowb_vss_on lowb_vdd_on lowb_low_on low_vss_on low_vdd_on pa_gate_off pb_gate_off gate_vss_off gate_vdd_off gate_lowb_off lowb_vss_off lowb_vdd_off lowb_low_off low_vss_off low_vdd_off
+  let vmax_gate_v = vmax_gate_v + ($pair gt vmax_gate_v)*($pair - vmax_gate_v)
 end
 let swing_on_v = vecmax(v(a_on)) - vecmin(v(a_on))
 let swing_off_v = vecmax(v(a_off)) - vecmin(v(a_off))
-let vmax_plate_v = 0
-foreach pair pa_gate_on pa_pb_on pb_gate_on pa_vss_on pb_vss_on pa_gate_off pa_pb_off pb_gate_off pa_vss_off pb_vss_off
-  let vmax_plate_v = vmax_plate_v + ($pair gt vmax_plate_v)*($pair - vmax_plate_v)
-end
-print vmax_term_v vmax_off_v vmax_plate_v swing_on_v swing_off_v
+print vmax_channel_v vmax_gate_v swing_on_v swing_off_v
 .endc
 
 .end

@@ -79,8 +79,13 @@ Findings on the plan
    * - L5
      - At fast in the high range the off switch's plates, held at vdd, swing to about 1.72 V.
      - margin (reliability)
-     - Plates near vdd/2 when off, pulled to vss when on.
-     - row range_terminal_voltage
+     - Plates near vdd/2 when off, pulled to vss when on. The one pair above 1.32 V is a gate oxide:
+       in the on state the switch gate sits at the 1.32 V supply while the plates swing about 10 mV
+       below vss, 1.3295 V at fast (range bench). The kit's thin-oxide devices are rated for VGS up
+       to 1.65 V (SG13G2 Process Specification, Rev. 1.2, sections 2.1 and 2.2), so the row is split
+       into the voltages the line drives across plates and switch channel, held to 1.32 V, and the
+       gate-oxide voltages, held to the rating.
+     - rows range_channel_voltage and range_gate_voltage
    * - B1
      - The phase budget added corner and mismatch terms that never meet in one row.
      - blocks phase_low_mismatch
@@ -142,6 +147,41 @@ Cases from the second review
      - Fixed at the cause rather than by a larger reference: the line is clamped at its working level
        while disabled, so little gate charge moves at enable, and the reference stays at 100 uA.
      - row bias_enable; rows start_high and start_low at slow
+
+Cases from the review of the design as built
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R1
+     - After a disable the line drains only through the clamps into vcm, and enb lagged en_int by
+       one inverter, so the pmos pair pushed the line up alone for one stage delay. A re-enable
+       inside the slow drain could step the nmos gates as in C2.
+     - margin
+     - en_int now takes four inversions and enb three, so the pmos switches and the clamps move
+       first on both edges (64 and 27 ps ahead at typical, 64 and 37 ps at slow, bias bench). The
+       vcm replica was left as it is, because the re-enable case restarts well inside its row: 2.7 ns
+       (high range) and 7.7 ns (low range) at slow, against 2.3 and 6.8 ns from a cold enable
+       (reenable benches, schematic).
+     - rows reenable_high and reenable_low (slow), enable_order_on and enable_order_off
+   * - R5
+     - With en tied high the outputs were valid 29 ns after the supply reached 1.08 V at slow in
+       the low range. The slow node was nbias (3.8 pF of gate couplings and reservoir behind about
+       1.5 kohm), not the tail-gate line, while the reference current was present from the start of
+       the ramp (doc/notes/power-up-bias.rst).
+     - blocks the use with en tied high
+     - nbias is driven with 300 uA into 0.83 kohm and its reservoir is gone: 10.5 ns (high range)
+       and 16 ns (low range) at slow (powerup benches, schematic). When the reference itself starts
+       with the supply, the tail-gate line needs 39 ns; the datasheet asks for the reference to be
+       present when the supply settles, or for en to be held low until it has settled.
+     - rows powerup_high and powerup_low (slow)
 
 Departures from the plan
 ------------------------

@@ -3,11 +3,11 @@
 .param per=250p lag90=0.25 lag180=0.5 lag270=0.75
 .param tap0=0.5 tap4=0.4 tapstart=5n
 .param out0=1.2 out90=1.2 out180=1.2 out270=1.2
-.param enlevel=1.2
+.param enlevel=1.2 enrise=1n enfall=40n enagain=41n
 
 vdd vdd 0 1.2
 rsupply vdd 0 1k
-ven en 0 pulse(0 {enlevel} 1n 50p 50p 100n 200n)
+ven en 0 pwl(0 0 {enrise} 0 {enrise+50p} {enlevel} {enfall} {enlevel} {enfall+50p} 0 {enagain} 0 {enagain+50p} {enlevel})
 
 v0 ck0 0 pulse(0 {out0} 0 20p 20p 105p {per})
 v90 ck90 0 pulse(0 {out90} {per*lag90} 20p 20p 105p {per})
