@@ -1,15 +1,16 @@
 ringclock_buf input capacitance, delay, skew, swing and current
 
-.param vcm=0.5 freq=4.6g amp=0.15 rline=22 tramp=1n
+.param freq=4.6g amp=0.15 rline=22 tramp=1n
 .param tstart=3n tstop='3n+8/freq'
 
 * supply
 vdd vdd 0 {vdd}
 
 * tap pair through the line impedance
-* the amplitude ramps up like the ring's start, so the coupling capacitors hold no differential charge
-bsa sa 0 v='vcm+amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
-bsb sb 0 v='vcm-amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+* The inputs are ac-coupled, so the pair is centred on 0 V. The amplitude ramps up like the ring's
+* start, so the coupling capacitors hold no differential charge.
+bsa sa 0 v='amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+bsb sb 0 v='-amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
 rsa sa sensea {rline}
 rsb sb senseb {rline}
 vsensea sensea ina 0

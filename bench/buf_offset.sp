@@ -1,14 +1,14 @@
 ringclock_buf input offset from the skew between outa and outb
 
-.param vcm=0.5 freq=4.6g amp=0.15 rline=22 tramp=1n
+.param freq=4.6g amp=0.15 rline=22 tramp=1n
 .param tstart=3n tstop='3n+8/freq'
 
 * supply
 vdd vdd 0 {vdd}
 
-* tap pair through the line impedance
-bsa sa 0 v='vcm+amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
-bsb sb 0 v='vcm-amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+* tap pair through the line impedance, centred on 0 V because the inputs are ac-coupled
+bsa sa 0 v='amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+bsb sb 0 v='-amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
 rsa sa ina {rline}
 rsb sb inb {rline}
 

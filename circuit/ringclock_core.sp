@@ -37,22 +37,4 @@ xdamp7 a7 b7 vss ringclock_damp
 
 * bias and enable
 xbias iref en nbias vcm en_int enb vdd vss ringclock_bias
-
-* wire loads, gain stage to range cell to line
-xwa0 a0 vss cparasitic c=12f
-xwa1 a1 vss cparasitic c=12f
-xwa2 a2 vss cparasitic c=12f
-xwa3 a3 vss cparasitic c=12f
-xwa4 a4 vss cparasitic c=12f
-xwa5 a5 vss cparasitic c=12f
-xwa6 a6 vss cparasitic c=12f
-xwa7 a7 vss cparasitic c=12f
-xwb0 b0 vss cparasitic c=12f
-xwb1 b1 vss cparasitic c=12f
-xwb2 b2 vss cparasitic c=12f
-xwb3 b3 vss cparasitic c=12f
-xwb4 b4 vss cparasitic c=12f
-xwb5 b5 vss cparasitic c=12f
-xwb6 b6 vss cparasitic c=12f
-xwb7 b7 vss cparasitic c=12f
 .ends

@@ -5,7 +5,7 @@ xswp swp enb vdd vdd sg13_lv_pmos w=72u l=0.13u ng=18     ; about 30 ohm, 47 mV 
 xswn common en tail vss sg13_lv_nmos w=64u l=0.13u ng=16   ; about 13 ohm, above the tail so its gate sees no step at enable
 
 * shared nmos tail
-xtail tail ntail vss vss sg13_lv_nmos w=136u l=0.26u ng=34 ; 1.6 mA a stage at tt, 1.4 mA at slow
+xtail tail ntail vss vss sg13_lv_nmos w=136u l=0.26u ng=34 ; 20 times the reference, 1.5 mA a stage at tt, 1.35 mA at slow
 * The tail drain rests 0.09 to 0.18 V above vss, at the edge of triode, so the stage current also
 * follows nbias. A longer or wider tail would take the headroom that the pair needs at slow.
 
@@ -22,11 +22,4 @@ xnb db gnb common vss sg13_lv_nmos w=24u l=0.13u ng=12
 xcb sa gnb cap_cmim w=11.5u l=11.5u
 xrb gnb nbias vss rppd w=0.5u l=9.5u
 xclb db enb vcm vss sg13_lv_nmos w=1u l=0.13u ng=1
-
-* wire loads
-xwda da vss cparasitic c=4f
-xwdb db vss cparasitic c=4f
-xwga gna vss cparasitic c=2f
-xwgb gnb vss cparasitic c=2f
-xwt common vss cparasitic c=5f
 .ends

@@ -57,7 +57,7 @@ xca3 a3 vss cparasitic c={cline}
 xca4 a4 vss cparasitic c={cline-cbuf}
 xca5 a5 vss cparasitic c={cline}
 xca6 a6 vss cparasitic c={cline}
-xca7 a7 vss cparasitic c={cline}
+xca7 a7 vss cparasitic c={cline-57f}   ; the core's crossover return adds 57 fF here
 xcb0 b0 vss cparasitic c={cline-cbuf}
 xcb1 b1 vss cparasitic c={cline}
 xcb2 b2 vss cparasitic c={cline}
@@ -65,5 +65,5 @@ xcb3 b3 vss cparasitic c={cline}
 xcb4 b4 vss cparasitic c={cline-cbuf}
 xcb5 b5 vss cparasitic c={cline}
 xcb6 b6 vss cparasitic c={cline}
-xcb7 b7 vss cparasitic c={cline}
+xcb7 b7 vss cparasitic c={cline-54f}   ; and 54 fF here
 .ends

@@ -6,7 +6,7 @@ xcapa a pa cap_cmim w={side} l={side}      ; about 920 fF, adds about 810 fF a c
 xcapb b pb cap_cmim w={side} l={side}
 
 * series switch
-xswitch pa gate pb vss sg13_lv_nmos w=200u l=0.13u ng=40   ; about 3 ohm at tt, branch q 29 and off load 127 fF at slow
+xswitch pa gate pb vss sg13_lv_nmos w=200u l=0.13u ng=40   ; about 3 ohm at tt, branch q 29 at slow
 
 * plates at vss when on
 xpulla pa gate vss vss sg13_lv_nmos w=24u l=0.13u ng=6   ; about 30 ohm, damps the in-phase modes through the capacitors in the low range
@@ -23,11 +23,4 @@ xinvn1 lowb low vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 xinvp1 lowb low vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
 xinvn2 gate lowb vss vss sg13_lv_nmos w=4u l=0.13u ng=2   ; holds the switch gate against coupling from the plates
 xinvp2 gate lowb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=4
-
-* wire loads
-xwirea a vss cparasitic c=5f
-xwireb b vss cparasitic c=5f
-xwirepa pa vss cparasitic c=8f       ; bottom plate to substrate and strap to the switch
-xwirepb pb vss cparasitic c=8f
-xwiregate gate vss cparasitic c=10f
 .ends

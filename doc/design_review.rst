@@ -26,7 +26,8 @@ Findings on the plan
      - Offset in every section: stage k senses node k-1 and drives node k, stage 0 senses b7 and a7
        through the crossover.
      - rows cw_high, cw_low and their mismatch rows; sweep over 16 seeds at three corners, all 96 runs
-       clockwise and all 96 runs of the reversed copy counter-clockwise; fault sense_downstream
+       clockwise and all 96 runs of the reversed copy counter-clockwise; fault sense_downstream, made
+       in the core's schematic and its layout script alike
    * - O2
      - With the same R/L and G/C everywhere, every Mobius mode grows at the same rate, so a seed can
        settle on the third harmonic.
@@ -137,8 +138,10 @@ Cases from the second review
        in the low range over the three corners, while the clockwise wave grows at 5.9 to 8.2 and 0.9
        to 2.3/ns (modes benches, signoff run, schematic). With the damper resistor planted a hundred
        times too long, the high range's in-phase modes grow at +3.0 to +4.7/ns (modes benches by
-       signoff sim in a patched copy, with the second buffer cut).
-     - rows inphase_high, inphase_low, inphase_decay_high and inphase_decay_low; fault damper_kilohm
+       signoff sim in a patched copy, with the second buffer cut). That fault, damper_kilohm, was
+       retired when the core was drawn: a 320 um resistor does not fit the damper cell, and a slip
+       made in the schematic alone now fails LVS instead of moving a figure.
+     - rows inphase_high, inphase_low, inphase_decay_high and inphase_decay_low
    * - C2
      - At enable the line falls from vdd and 16 gate couplings pull the nmos gates down, and only the
        100 uA reference recharges them: about 21 ns. The case held: the first-cut ring started 15 ns
@@ -171,6 +174,34 @@ Cases from the review of the design as built
        (high range) and 7.7 ns (low range) at slow, against 2.3 and 6.8 ns from a cold enable
        (reenable benches, schematic).
      - rows reenable_high and reenable_low (slow), enable_order_on and enable_order_off
+   * - R2
+     - The stage current rests on an absolute drop across a kit resistor, and idd was 19.14 mA at
+       typical against 20, so an iref 7% high failed the row.
+     - margin
+     - The tails mirror the reference 20 times instead of 21.25 (1.5 mA a stage at typical) and the
+       pmos mirror of the gate bias takes 50 uA instead of 100 uA. idd is now 18.60 mA (high range)
+       and 17.98 mA (low range) at typical on the drawn core (osc benches, extracted). The 18 mA plan
+       is missed by 0.6 mA in the high range, because no buffer sizing that draws less held its
+       swing at slow and its offset together (doc/notes/buffer-current-drive.rst). The replica servo
+       for nbias was not built; the crossings with passives against transistors show the spread
+       (doc/runs/crossings.md). The bench at iref 10% high and low comes with the model.
+     - rows idd_high and idd_low; crossings record
+   * - R3
+     - The range bench saw the schematic, so its off-load row could not see the drawn switch.
+     - margin, threatens model_high
+     - The range cell is drawn and its bench runs on the extraction in its own configuration. The
+       switch's stripes couple pa to pb by 24.8 fF, and the drawn cell loads each conductor with
+       184.7 fF at slow against the 130 fF bar (doc/notes/range-off-load-drawn.rst). The row stays
+       open with that figure. The core_ac bench gives the per-node capacitance of the extracted core
+       in both range states, 632 fF and 1342 fF a node at typical against 554 fF and 1301 fF on the
+       schematic (doc/notes/core-line-load.rst).
+     - rows range_off_load (open) and core_load_high; core_ac bench
+   * - R4
+     - The modes benches kick inside the bias settling and read windows near the solver's
+       resolution.
+     - cosmetic
+     - Comes with the model, which reuses those benches.
+     - not yet covered
    * - R5
      - With en tied high the outputs were valid 29 ns after the supply reached 1.08 V at slow in
        the low range. The slow node was nbias (3.8 pF of gate couplings and reservoir behind about
@@ -182,6 +213,38 @@ Cases from the review of the design as built
        with the supply, the tail-gate line needs 39 ns; the datasheet asks for the reference to be
        present when the supply settles, or for en to be held low until it has settled.
      - rows powerup_high and powerup_low (slow)
+   * - R6
+     - While en is low the tap buffers idle at their trip points: the outputs sit at 49% of vdd and
+       the IP draws 4.60 mA at typical (2.30 mA at slow, 8.66 mA at fast). At enable the outputs give
+       a common pulse and notched pulses for about 1.9 ns (disabled bench, schematic buffer,
+       extracted core).
+     - blocks a real use
+     - Not fixed. Three ways of gating the buffer were tried and each failed at slow: the pmos bias
+       took tens of ns to recover after en, a release flip-flop's clock never toggled at slow, and a
+       pass gate at the output lost swing at 1.08 V (doc/notes/buffer-enable.rst). The rows stand
+       open with their figures, and the first output edges after enable are shown in
+       doc/img/enable_edges.png.
+     - rows disabled_output, disabled_current, enable_pulses, enable_peaks and enable_valleys (open)
+   * - R7
+     - The tap buffer's outputs reach 86.4% of vdd in the ring at ss, 85 C, 1.08 V in the high
+       range, and the buffer bench gives 69.0% there with its 0.6 V pp input.
+     - blocks clock_high at that crossing
+     - Not fixed. Stages of 0.13 um after the first reach 90 to 101% but raise the input offset to
+       3.97 to 5.06 mV against the 3.5 mV row (doc/notes/buffer-current-drive.rst).
+     - row buf_swing_slow (open); crossings record
+   * - R8
+     - The Leeson estimate takes a fixed swing at every corner.
+     - cosmetic
+     - Comes with the model issue's noise bench.
+     - not yet covered
+   * - X1
+     - The drawn crossover returns a7 and b7 to stage 0 over 490 um of TopMetal2, which adds 55 fF
+       to those two nodes. The reflection moved the taps: 2.94 degrees at typical (osc_high,
+       extracted, Magic's netlist).
+     - margin against the 3 degree stretch row
+     - The line model's shunt capacitance is reduced by 57 fF at a7 and 54 fF at b7, as it is at
+       the taps for the buffers: 0.09 degrees at typical (doc/notes/core-line-load.rst).
+     - core_ac bench (excess at a7 and b7); rows phase_high and phase_low on the extracted core
 
 Departures from the plan
 ------------------------
@@ -209,3 +272,17 @@ pmos gates, the pmos current set by a mirror, every device 0.2 um long against t
 mismatch (doc/notes/buffer-offset.rst). Each conductor is thus decided against its own average
 rather than against the other conductor, and the two chains share only their bias. With the line's
 a and b in antiphase this gives the same edges, and the cell stays symmetric in a and b.
+
+D5, bias. The gate bias of the pairs is driven with 300 uA into a 0.83 kohm shift resistor, with no
+reservoir capacitor, so that it settles after a power-up within the start-up row (R5). The enable
+driver gives en_int one inversion more than enb (R1). The reference diode is 6.8 um, so each tail
+mirrors it 20 times (R2).
+
+D6, drawn core. Eight identical slices of 70 um (gain stage, range cell, damper) sit in one row in
+one orientation, with the bias at the left end; each stage's sense tracks reach one pitch upstream,
+and stage 0 is fed by two TopMetal2 returns from slice 7. The line model's shunt capacitance is
+reduced at a7 and b7 for those returns (X1). The ring benches simulate the core's extraction with
+each transistor's fingers merged into one device, because Magic's finger-by-finger netlist ran
+nine times slower and reads 44 fF a node more than the same devices with ng fingers
+(doc/notes/core-line-load.rst). On the merged extraction the high range runs at 4.50 GHz and the
+low range at 3.12 GHz at typical, both near the centres of their windows, so L_d stays at 560 pH.

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# What CI runs: the measurement cases, then signoff on every configuration, then the open list.
+# What CI runs: the measurement cases, the layouts, then signoff on every configuration, then the open list.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -12,6 +12,14 @@ if python3 tests/run_cases.py; then
   passed=$((passed + 1))
 else
   failed=$((failed + 1))
+fi
+
+# layouts and the core's extraction, built from their scripts
+if make extract; then
+  passed=$((passed + 1))
+else
+  failed=$((failed + 1))
+  echo "make extract: the layouts or the core's extraction did not build"
 fi
 
 for config in signoff/*.toml; do

@@ -17,11 +17,13 @@ slow_hot_low ss 1.08 85 wcs
 slow_bcs ss 1.08 -20 bcs
 fast_wcs ff 1.32 85 wcs"
 
-# one configuration a crossing, so that runs in parallel keep their own folders
+# one configuration a crossing and source, so that runs in parallel keep their own folders
+# the range bench runs on the drawn range cell, from its own configuration
 while read -r name process vdd temp passives; do
-  config=$out/$name.toml
-  cp signoff/ringclock.toml "$config"
-  cat >> "$config" <<CORNER
+  for source in ringclock ringclock_range; do
+    config=$out/${name}_$source.toml
+    cp signoff/$source.toml "$config"
+    cat >> "$config" <<CORNER
 
 [[corner]]
 name = "$name"
@@ -32,12 +34,15 @@ res = "$passives"
 cap = "$passives"
 hbt = "$passives"
 CORNER
+  done
   for bench in $benches; do
-    echo "$name $bench" >> "$out/runs.txt"
+    source=ringclock
+    [ "$bench" = range ] && source=ringclock_range
+    echo "$name $bench ${name}_$source" >> "$out/runs.txt"
   done
 done <<< "$crossings"
 
-xargs -P "$jobs" -L 1 sh -c 'signoff sim "$0/$1.toml" "$2" --corner "$1" --samples 0 > "$0/$1.$2.txt" 2>&1 || echo "exit $?" >> "$0/$1.$2.txt"' "$out" < "$out/runs.txt"
+xargs -P "$jobs" -L 1 sh -c 'signoff sim "$0/$3.toml" "$2" --corner "$1" --samples 0 > "$0/$1.$2.txt" 2>&1 || echo "exit $?" >> "$0/$1.$2.txt"' "$out" < "$out/runs.txt"
 
 # record
 design=$(git log -1 --format=%s 2>/dev/null || echo "working tree")
@@ -45,9 +50,10 @@ design=$(git log -1 --format=%s 2>/dev/null || echo "working tree")
 {
   echo "# Block benches at the crossings"
   echo
-  echo "Made by \`make crossings\` (scripts/crossings.sh) on the schematic of \"$design\". Each block's"
-  echo "shortest bench ran once at each crossing through \`signoff sim\`; the lines below are what it printed,"
-  echo "figures and rows alike. A row line saying missed is a miss at that crossing."
+  echo "Made by \`make crossings\` (scripts/crossings.sh) on \"$design\". Each block's shortest bench ran"
+  echo "once at each crossing through \`signoff sim\`, on the schematic except for the range cell, which is"
+  echo "simulated from its drawn layout. The lines below are what each run printed, figures and rows alike."
+  echo "A row line saying missed is a miss at that crossing."
   echo
   echo "| Crossing | Process | vdd | Temperature | Passives |"
   echo "|---|---|---|---|---|"
@@ -59,7 +65,7 @@ design=$(git log -1 --format=%s 2>/dev/null || echo "working tree")
     echo "## $name"
     for bench in $benches; do
       echo
-      echo "\`signoff sim $name.toml $bench --corner $name --samples 0\`"
+      echo "\`signoff sim $bench --corner $name --samples 0\`"
       echo
       echo '```'
       grep -vE '^(Not a sign-off|$)' "$out/$name.$bench.txt" | fold -w 110 -s
@@ -67,4 +73,4 @@ design=$(git log -1 --format=%s 2>/dev/null || echo "working tree")
     done
   done <<< "$crossings"
 } > doc/runs/crossings.md
-grep -c "missed" doc/runs/crossings.md | sed 's/^/row lines missed: /' || true
+echo "row lines missed: $(grep -c '^row .*missed' doc/runs/crossings.md || true)"
