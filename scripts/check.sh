@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# What CI runs: the measurement cases, the layouts, then signoff on every configuration, then the open list.
+# What CI runs: the measurement and netlist cases, the layouts, then signoff on every configuration, then the open list.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -8,11 +8,13 @@ passed=0
 failed=0
 start=$(date +%s)
 
-if python3 tests/run_cases.py; then
-  passed=$((passed + 1))
-else
-  failed=$((failed + 1))
-fi
+for cases in tests/run_cases.py tests/merge_cases.py; do
+  if python3 "$cases"; then
+    passed=$((passed + 1))
+  else
+    failed=$((failed + 1))
+  fi
+done
 
 # layouts and the core's extraction, built from their scripts
 if make extract; then
