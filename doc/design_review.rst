@@ -253,7 +253,7 @@ D1, gain stage. The plan had an nmos source switch in each nmos source and no ta
 first cuts, that stage either slewed its line for 10 ns after enable (C2) or, without a tail, drew
 2.7 mA a section in oscillation and 23.4 mA in all (doc/notes/class-ab-current.rst). The stage now has
 a pmos enable switch, a pmos pair with dc-coupled gates, an nmos pair with ac-coupled gates, an nmos
-enable switch and a shared nmos tail mirrored from iref (1.6 mA at typical), plus a clamp to vcm on each drive
+enable switch and a shared nmos tail mirrored from iref (1.6 mA at typical, 1.5 mA since D5), plus a clamp to vcm on each drive
 node. Its ports are ``da db sa sb nbias ntail vcm en enb vdd vss``, and ringclock_bias has
 ``iref en nbias vcm en_int enb vdd vss``. The tail sits at the edge of saturation at typical and in
 triode at slow, where the stage current follows nbias (1.40 mA at slow, stage_op bench).

@@ -10,10 +10,11 @@ quadrature accuracy at the buffer outputs.
 Every section has a cross-coupled inverter pair whose gates sense the section upstream of the node
 that its drains drive, so only the clockwise wave gains (the offset-CCIP technique, applied in every
 section). The nmos gates are ac-coupled, so no gate-source voltage stands in the stack, and the two
-nmos devices share one tail mirrored from iref, so the stage current (1.6 mA at typical) does not grow
+nmos devices share one tail mirrored from iref, so the stage current (1.5 mA at typical) does not grow
 with the swing. While disabled, the line is clamped near its working level, so that little gate
-charge moves at enable. Each section also carries a switched
-cap_cmim pair for the range and a damper that takes the energy out of in-phase modes of the ring.
+charge moves at enable. Each section also carries a switched cap_cmim pair for the range and a
+damper that takes the energy out of in-phase modes of the ring. The eight sections are drawn as one
+slice placed eight times in a row, and stage 0 senses a7 and b7 through two returns along the row.
 
 ```
       line (model): a0..a7, b0..b7, a7 -> b0 and b7 -> a0 cross over
@@ -38,53 +39,78 @@ buf0: a0, b0 -> ck0, ck180             buf4: a4, b4 -> ck90, ck270      (50 fF o
 
 ## Results
 
-Every figure below is schematic, from `signoff run signoff/ringclock.toml` on this design (benches
-osc_high and osc_low, at typical, slow and fast, and over 8 fixed-seed mismatch samples at typical),
-and gives the worst value over the corners or samples that the row names. The layout is not drawn
-yet, so no row is extracted.
+The core (gain stages, range cells, dampers and bias) is drawn by script and checked for DRC and
+LVS. The ring figures below come from `signoff run signoff/ringclock.toml` in the clean-clone CI run
+of this design (benches osc_high and osc_low at typical, slow and fast, and over 8 fixed-seed
+mismatch samples at typical). Those benches simulate the extracted core, with each transistor's
+fingers merged back into one device, together with the line model and the schematic tap buffers.
+Each figure is the worst over the corners or samples that its row names.
 
-| Row of the specification | Limit | High range | Low range | Where |
-|---|---|---|---|---|
-| frequency | 4.0 to 5.2 / 2.6 to 3.6 GHz | 4.40 to 4.70 GHz | 2.98 to 3.25 GHz | three corners (typical 4.53 and 3.10) |
-| clockwise rotation | every run | all clockwise | all clockwise | three corners and 8 mismatch samples |
-| start-up to 90% of final amplitude | at most 20 ns | 2.34 ns | 6.81 ns | slow |
-| adjacent-tap phase error | at most 8 degrees | 0.07 degrees | 0.01 degrees | three corners |
-| adjacent-tap phase error over mismatch | at most 8 degrees | 3.05 degrees | 2.70 degrees | 8 samples, typical |
-| differential tap swing | at least 600 mV pp | 1609 mV | 925 mV | slow |
-| supply current with buffers | at most 20 mA | 19.14 mA | 18.70 mA | typical |
-| outputs rail to rail | at least 90% of vdd | 104.5% | 105.3% | three corners |
-| phase error (stretch) | at most 3 degrees | 3.05 degrees over mismatch, missed | 2.70 degrees | as above |
-| phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -100 dBc/Hz | -108.1 dBc/Hz | | fast (the worst of the three corners) |
-| model against transistors | within 3% | not built | not built | |
+| Row of the specification | Limit | High range | Low range | Where | View |
+|---|---|---|---|---|---|
+| frequency | 4.0 to 5.2 / 2.6 to 3.6 GHz | 4.36 to 4.65 GHz | 2.99 to 3.27 GHz | three corners (typical 4.50 and 3.12) | extracted core |
+| clockwise rotation | every run | all clockwise | all clockwise | three corners and 8 mismatch samples | extracted core |
+| start-up to 90% of final amplitude | at most 20 ns | 2.36 ns | 6.78 ns | slow | extracted core |
+| adjacent-tap phase error | at most 8 degrees | 0.41 degrees | 0.29 degrees | three corners | extracted core |
+| adjacent-tap phase error over mismatch | at most 8 degrees | 4.42 degrees | 4.00 degrees | 8 samples, typical | extracted core with mismatch |
+| differential tap swing | at least 600 mV pp | 1583 mV | 895 mV | slow | extracted core |
+| supply current with buffers | at most 20 mA | 18.60 mA | 17.98 mA | typical | extracted core |
+| outputs rail to rail | at least 90% of vdd | 104.5% | 105.2% | three corners | extracted core |
+| phase error (stretch) | at most 3 degrees | 4.42 degrees over mismatch, missed | 4.00 degrees over mismatch, missed | as above | extracted core |
+| phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -100 dBc/Hz | -108.2 dBc/Hz | | fast, the worst corner | schematic stage |
+| model against transistors | within 3% | not built | not built | | |
+
+Power-up with en tied high gives valid outputs 11 ns (high range) and 17 ns (low range) after the
+supply reaches 1.08 V at the slow corner, with the reference current present from the start of the
+ramp, and a re-enable 5 ns after a disable restarts in 2.6 and 7.2 ns (powerup and reenable benches,
+extracted core). While en is low the tap buffers still idle at their trip points: the outputs sit at
+49% of vdd and the IP draws 4.61 mA at typical, which the rows for the disabled state hold open
+(doc/notes/buffer-enable.rst).
+
+The core alone (`signoff/ringclock_core.toml`) passes DRC, LVS and its line-load row, and its
+planted layout fault fails LVS. The drawn range cell and damper (`signoff/ringclock_range.toml`) pass
+DRC and LVS, and the range cell's off-state load misses its budget bar (184.7 fF at slow against
+130 fF). The block benches at the crossings of the specification's ranges are recorded in
+`doc/runs/crossings.md`, misses included.
 
 ![osc_low at typical](doc/img/osc_low_tt.png)
 
-The plots in `doc/img` are generated by `make plots` (scripts/plot_waves.py) from the typical decks.
-The direction sweep over 16 noise seeds in both ranges gave 32 clockwise runs of 32 at each of the
-typical, slow and fast corners, and the copy with the offset reversed gave 32 counter-clockwise runs
-of 32 at each corner (`doc/runs/direction_sweep_*.md`).
+![the drawn core](doc/img/ringclock_core.png)
+
+The waveform plots in `doc/img` are generated by `make plots` (scripts/plot_waves.py and
+scripts/plot_enable.py) from decks run on the schematic core before it was drawn, and the layout
+picture by `make gds`. The direction sweep over 16 noise seeds in both ranges gave 32 clockwise
+runs of 32 at each of the typical, slow and fast corners, and the copy with the offset reversed
+gave 32 counter-clockwise runs of 32 at each corner (`doc/runs/direction_sweep_*.md`). That sweep
+ran on the schematic core before the bias changes of the drawn design and has not been run again.
 The open items, with their best figures, are listed in `signoff/pending`.
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, and `signoff`, the project's
-sign-off command, which is installed on the machine. Only a run whose last line reads SIGNOFF PASS is
-signed off. A run that ends SIGNOFF OPEN has failed only items listed in `signoff/pending`, which is
+The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module under
+`PYTHON_EXE` for the layout scripts, Magic and Netgen, and `signoff`, the project's sign-off
+command, which is installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed
+off. A run that ends SIGNOFF OPEN has failed only items listed in `signoff/pending`, which is
 printed at the end of every check.
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command that CI runs: the measurement cases, `signoff run` on every configuration in `signoff/`, the open list, and a closing "N passed, N failed" line |
-| `make sim` | osc_high at typical, printing its figures (`make sim-low` for the low range) |
+| `make check` | the test command that CI runs: the measurement and netlist cases, the layouts and the core's extraction, `signoff run` on every configuration in `signoff/`, the open list, and a closing "N passed, N failed" line |
+| `make gds` | the layouts of the core, the range cell and the damper in `build/gds/`, from `layout/`, and the picture `doc/img/ringclock_core.png` |
+| `make extract` | `make gds`, then the core's extraction and its merged-finger netlist in `build/extracted/`, which the ring benches simulate |
+| `make sim` | osc_high at typical, printing its figures (`make sim-low` for the low range); needs `make extract` first |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/runs/crossings.md` |
 | `make sweep` | the direction sweep over 16 noise seeds at typical, written to `doc/runs/` (`sweep-slow`, `sweep-fast` at the other corners) |
-| `make plots` | the waveform plots in `doc/img/` |
+| `make plots` | the waveform plots in `doc/img/` (needs matplotlib) |
 
-`make check` on a clean clone took 567 and 592 s in two runs on this machine's 8 cores; the sign-off run used
-3666 CPU-seconds, so the 30-minute aim holds on 8 cores only (about 32 minutes are to be expected on
-2). The longest single transient, osc_high at the slow corner, took 130 CPU-seconds.
+`make check` on a clean clone took 803 s on this machine's 8 cores (`.ci/run` 13 min 23 s in all,
+78 CPU-minutes); the sign-off run of `signoff/ringclock.toml` used 4272 CPU-seconds, so the 30-minute
+aim holds on 8 cores only (about 40 minutes are to be expected on 2). The longest single transient,
+reenable_high at the slow corner on the extracted core, took 156 s on one thread.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan, the cases found later, and the departures from the plan.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
 - `doc/runs/`: recorded runs made outside CI.
+- `layout/`: one script for each drawn cell; CI builds the GDS from them.
