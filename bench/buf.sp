@@ -16,7 +16,11 @@ rsb sb senseb {rline}
 vsensea sensea ina 0
 vsenseb senseb inb 0
 
-xdut ina inb outa outb vdd 0 ringclock_buf
+* enable held high through 50 ohm
+ven enp 0 {vdd}
+ren enp en 50
+
+xdut ina inb outa outb en vdd 0 ringclock_buf
 cla outa 0 50f
 clb outb 0 50f
 

@@ -12,7 +12,11 @@ bsb sb 0 v='-amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
 rsa sa ina {rline}
 rsb sb inb {rline}
 
-xdut ina inb outa outb vdd 0 ringclock_buf
+* enable held high through 50 ohm
+ven enp 0 {vdd}
+ren enp en 50
+
+xdut ina inb outa outb en vdd 0 ringclock_buf
 cla outa 0 50f
 clb outb 0 50f
 

@@ -214,20 +214,24 @@ Cases from the review of the design as built
        present when the supply settles, or for en to be held low until it has settled.
      - rows powerup_high and powerup_low (slow)
    * - R6
-     - While en is low the tap buffers idle at their trip points: the outputs sit at 49% of vdd and
-       the IP draws 4.60 mA at typical (2.30 mA at slow, 8.66 mA at fast). At enable the outputs give
-       a common pulse and notched pulses for about 1.9 ns (disabled bench, schematic buffer,
-       extracted core).
+     - While en is low the tap buffers idled at their trip points: the outputs sat at 49% of vdd and
+       the IP drew 4.60 mA at typical (2.30 mA at slow, 8.66 mA at fast). At enable the outputs gave
+       a common pulse and notched pulses for about 1.9 ns (disabled bench, extracted core).
      - blocks a real use
-     - Not fixed. Three ways of gating the buffer were tried and each failed at slow: the pmos bias
-       took tens of ns to recover after en, a release flip-flop's clock never toggled at slow, and a
-       pass gate at the output lost swing at 1.08 V (doc/notes/buffer-enable.rst). The rows stand
-       open with their figures, and the first output edges after enable are shown in
-       doc/img/enable_edges.png.
-     - rows disabled_output, disabled_current, enable_pulses, enable_peaks and enable_valleys (open)
+     - Fixed in part. A 600 um pmos header, driven from an inverter of en, cuts the whole buffer,
+       and a 1 um nmos holds each output low; the pmos gate resistors are cut to about 12 kohm so
+       the gates settle within a few ns (doc/notes/buffer-enable.rst, which also records three
+       earlier attempts). With en low the outputs sit at 0.02% of vdd or less and the IP draws
+       0.397 mA at typical. The first pulses after enable still miss: 491% width error at typical,
+       902% and a 64.9% peak at slow, because the self-bias loops restart from 0 V through 24 kohm;
+       shorter self-bias resistors cost a third of the swing at slow. The first output edges after
+       enable are shown in doc/img/enable_edges.png.
+     - rows disabled_output and disabled_current; enable_pulses, enable_peaks and enable_valleys
+       (open)
    * - R7
      - The tap buffer's outputs reach 86.4% of vdd in the ring at ss, 85 C, 1.08 V in the high
-       range, and the buffer bench gives 69.0% there with its 0.6 V pp input.
+       range, and the buffer bench gives 69.0% there with its 0.6 V pp input. With the gated buffer
+       of R6 the bench gives 68.8% there and 92.8% at the slow corner itself (87.5% before).
      - blocks clock_high at that crossing
      - Not fixed. Stages of 0.13 um after the first reach 90 to 101% but raise the input offset to
        3.97 to 5.06 mV against the 3.5 mV row (doc/notes/buffer-current-drive.rst).

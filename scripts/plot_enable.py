@@ -44,7 +44,7 @@ def main():
     top.plot(time[window], data["v(en)"][window], linewidth=0.8, label="en")
     top.set_ylabel("V")
     top.legend(loc="upper left", fontsize=7)
-    top.set_title("ringclock high range, typical, schematic: enable after 20 ns disabled")
+    top.set_title("ringclock high range, typical, extracted core: enable after 20 ns disabled")
     for offset, name in enumerate(("ck0", "ck90", "ck180", "ck270")):
         bottom.plot(time[window], data[f"v({name})"][window] + 1.5 * offset, linewidth=0.7)
         bottom.text(19.05, 1.5 * offset + 0.2, name, fontsize=7)

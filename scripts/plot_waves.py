@@ -39,7 +39,7 @@ def main():
         top.plot(time, data["v(xdut.a0)"] - data["v(xdut.b0)"], linewidth=0.6)
         top.plot(time, data["v(en)"], linewidth=0.8)
         top.set_ylabel("V")
-        top.set_title(f"ringclock {label}, typical, schematic: tap a0 - b0 and en")
+        top.set_title(f"ringclock {label}, typical, extracted core: tap a0 - b0 and en")
         window = (time > 28.0) & (time < 29.0)
         for name in ("ck0", "ck90", "ck180", "ck270"):
             bottom.plot(time[window], data[f"v({name})"][window], label=name, linewidth=1)

@@ -1,17 +1,18 @@
 Tap buffer left running while disabled
 ======================================
 
-The tap buffer has no enable. While en is low its ac-coupled stages rest at their trip points, so
-the outputs sit at 49% of vdd and the whole IP draws 4.60 mA (disabled bench, typical, schematic).
-At enable (doc/img/enable_edges.png) all four outputs rise together about 0.25 ns after en and
-stay high for 0.4 ns, because the line's common-mode step passes through the ac-coupled chains.
-They then stay low for 0.6 ns, give notched and partial pulses for about 0.5 ns while the line
-grows, and toggle cleanly from about 1.9 ns after en. Over the first 20 pulses of ck0 the largest
-error of a high or low time against half a period is 253% of a period.
+The tap buffer had no enable. While en was low its ac-coupled stages rested at their trip points, so
+the outputs sat at 49% of vdd and the whole IP drew 4.60 mA (disabled bench, typical, schematic).
+At enable (doc/img/enable_edges.png) all four outputs rose together about 0.25 ns after en and
+stayed high for 0.4 ns, because the line's common-mode step passes through the ac-coupled chains.
+They then stayed low for 0.6 ns, gave notched and partial pulses for about 0.5 ns while the line
+grew, and toggled cleanly from about 1.9 ns after en. Over the first 20 pulses of ck0 the largest
+error of a high or low time against half a period was 253% of a period.
 
 Gating it took more than a switch, because every node of the chain must be back at its operating
 point before the outputs may toggle, and the line itself needs a few ns to reach full amplitude.
-None of the attempts below landed, and the buffer is unchanged.
+The first three attempts below did not land. The supply header at the end of this note is the gate
+as built.
 
 A transmission gate between the output stage and the pin, with the pin pulled low, let the output
 stage keep its own self-bias while the pin was held. It lost too much swing, reaching 59 to 92%
@@ -34,6 +35,94 @@ the pin through 24 kohm. A held pin drags the gate to 0 V, and after release the
 several ns while the pulses widen from zero, which is the runt that the hold was meant to remove.
 Biasing that gate from a fixed level instead raised the offset (doc/notes/buffer-current-drive.rst).
 
-A working gate needs the pmos gate bias held on while disabled with low-resistance gate bias paths,
-the output stage kept at its operating point through the hold, and a release clocked by a signal
-that toggles at the slow corner.
+Supply header
+-------------
+
+Every stage of the buffer and its bias device now run from a local rail (vbuf) behind one pmos
+header of 600 um, whose gate is driven from a small inverter of en. A 1 um nmos on each output,
+driven from the same inverter, holds the pin low while the header is off. With en low the buffer
+draws only leakage, and its outputs sit at 0 V. The header drops about 10 mV at the typical 2.6 mA.
+At 200 um it dropped 26 mV and cost 4% of swing at typical (buf bench, schematic). A capacitor on
+vbuf made no difference, because the ripple on vbuf was already below 5 mV.
+
+Because every node restarts from 0 V, the recovery is set by the resistors that bias the coupled
+gates. The pmos gate resistors were cut from 59 kohm (rhigh l=20u) to about 12 kohm (l=4u), which
+moved the input capacitance by 0.3 fF and left the offset at 3.10 mV sigma. At 6 kohm (l=2u) they
+raised the offset sigma to 3.37 mV, most likely because the gates of both chains then couple through
+the shared pbias node. The nmos and output self-bias resistors stay at 24 kohm. Cut to 12 kohm, they
+load the stages and the swing at the slow corner fell from 92.8% to 61.2% (buf bench), although the
+first pulses after enable improved. The header, inverter and hold devices are placed after the
+stages in the cell, so the mismatch run draws the same values for the stage devices as before.
+
+.. list-table:: Gated tap buffer in the ring (disabled, osc_high and osc_low benches, extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Output level with en low
+     - 0.0007%
+     - 0.0010%
+     - 0.024%
+   * - IP current with en low
+     - 0.397 mA
+     - 0.312 mA
+     - 0.493 mA
+   * - Largest pulse width error, first 20 pulses
+     - 491%
+     - 902%
+     - 269%
+   * - Lowest peak, first 20 pulses
+     - 100%
+     - 64.9%
+     - 100%
+   * - Highest valley, first 20 pulses
+     - 23.0%
+     - 43.2%
+     - 20.2%
+   * - Output swing, high and low range
+     - 106.7% and 108.6%
+     - 101.5% and 113.2%
+     - not run
+   * - Phase error, high and low range
+     - 0.08 and 0.03 deg
+     - 0.40 and 0.28 deg
+     - not run
+   * - Supply current running, high and low range
+     - 18.52 and 17.96 mA
+     - 14.80 and 14.60 mA
+     - not run
+
+.. list-table:: Gated tap buffer alone (buf and buf_offset benches, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow, -20 C
+     - Slow, 85 C
+   * - Output swing
+     - 100.1%
+     - 92.8%
+     - 68.8%
+   * - Input capacitance
+     - 33.8 fF
+     - 31.5 fF
+     - 31.5 fF
+   * - Supply current
+     - 2.63 mA
+     - 1.48 mA
+     - 1.59 mA
+   * - Offset sigma, 20 samples
+     - 3.10 mV
+     - not run
+     - not run
+
+The disabled rows are met at every corner, and the buffer's swing at slow and -20 C now meets its
+row. The swing at slow and 85 C is unchanged. The first pulses after enable still miss their rows,
+and at the slow corner they are worse than without the gate (902% against 607%). Every stage drain
+rises to the rail within about 1.5 ns of en, because the nmos gates restart from 0 V and recover
+through 24 kohm, and a self-bias loop has no gain while its drain sits at the rail. At slow the
+outputs then stay high for about 2 ns, and their peaks reach full level only about 10 ns after en,
+while the line is at full amplitude 2.5 ns after en. With 12 kohm self-bias resistors the slow
+figures were 582%, 78.8% and 25.7%, at the cost in swing given above.
