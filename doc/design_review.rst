@@ -179,9 +179,9 @@ Cases from the review of the design as built
        typical against 20, so an iref 7% high failed the row.
      - margin
      - The tails mirror the reference 20 times instead of 21.25 (1.5 mA a stage at typical) and the
-       pmos mirror of the gate bias takes 50 uA instead of 100 uA. idd is now 18.60 mA (high range)
-       and 17.98 mA (low range) at typical on the drawn core (osc benches, extracted). The 18 mA plan
-       is missed by 0.6 mA in the high range, because no buffer sizing that draws less held its
+       pmos mirror of the gate bias takes 50 uA instead of 100 uA. idd is now 18.52 mA (high range)
+       and 17.96 mA (low range) at typical on the drawn core (osc benches, extracted, signoff run).
+       The 18 mA plan is missed by 0.5 mA in the high range, because no buffer sizing that draws less held its
        swing at slow and its offset together (doc/notes/buffer-current-drive.rst). The replica servo
        for nbias was not built; the crossings with passives against transistors show the spread
        (doc/runs/crossings.md). The bench at iref 10% high and low comes with the model.

@@ -48,15 +48,15 @@ Each figure is the worst over the corners or samples that its row names.
 
 | Row of the specification | Limit | High range | Low range | Where | View |
 |---|---|---|---|---|---|
-| frequency | 4.0 to 5.2 / 2.6 to 3.6 GHz | 4.36 to 4.65 GHz | 2.99 to 3.27 GHz | three corners (typical 4.50 and 3.12) | extracted core |
+| frequency | 4.0 to 5.2 / 2.6 to 3.6 GHz | 4.36 to 4.66 GHz | 2.99 to 3.27 GHz | three corners (typical 4.50 and 3.12) | extracted core |
 | clockwise rotation | every run | all clockwise | all clockwise | three corners and 8 mismatch samples | extracted core |
 | start-up to 90% of final amplitude | at most 20 ns | 2.36 ns | 6.78 ns | slow | extracted core |
-| adjacent-tap phase error | at most 8 degrees | 0.41 degrees | 0.29 degrees | three corners | extracted core |
-| adjacent-tap phase error over mismatch | at most 8 degrees | 4.42 degrees | 4.00 degrees | 8 samples, typical | extracted core with mismatch |
-| differential tap swing | at least 600 mV pp | 1583 mV | 895 mV | slow | extracted core |
-| supply current with buffers | at most 20 mA | 18.60 mA | 17.98 mA | typical | extracted core |
-| outputs rail to rail | at least 90% of vdd | 104.5% | 105.2% | three corners | extracted core |
-| phase error (stretch) | at most 3 degrees | 4.42 degrees over mismatch, missed | 4.00 degrees over mismatch, missed | as above | extracted core |
+| adjacent-tap phase error | at most 8 degrees | 0.40 degrees | 0.28 degrees | three corners | extracted core |
+| adjacent-tap phase error over mismatch | at most 8 degrees | 3.97 degrees | 4.02 degrees | 8 samples, typical | extracted core with mismatch |
+| differential tap swing | at least 600 mV pp | 1582 mV | 894 mV | slow | extracted core |
+| supply current with buffers | at most 20 mA | 18.52 mA | 17.96 mA | typical | extracted core |
+| outputs rail to rail | at least 90% of vdd | 101.4% | 104.6% | three corners | extracted core |
+| phase error (stretch) | at most 3 degrees | 3.97 degrees over mismatch, missed | 4.02 degrees over mismatch, missed | as above | extracted core |
 | phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -100 dBc/Hz | -108.2 dBc/Hz | | fast, the worst corner | schematic stage |
 | model against transistors | within 3% | not built | not built | | |
 
@@ -105,10 +105,10 @@ printed at the end of every check.
 | `make sweep` | the direction sweep over 16 noise seeds at typical, written to `doc/runs/` (`sweep-slow`, `sweep-fast` at the other corners) |
 | `make plots` | the waveform plots in `doc/img/` (needs matplotlib) |
 
-`make check` on a clean clone took 803 s on this machine's 8 cores (`.ci/run` 13 min 23 s in all,
-78 CPU-minutes); the sign-off run of `signoff/ringclock.toml` used 4272 CPU-seconds, so the 30-minute
+`make check` on a clean clone took 789 s on this machine's 8 cores (`.ci/run` 13 min 9 s in all,
+77 CPU-minutes); the sign-off run of `signoff/ringclock.toml` used 4265 CPU-seconds, so the 30-minute
 aim holds on 8 cores only (about 40 minutes are to be expected on 2). The longest single transient,
-reenable_high at the slow corner on the extracted core, took 156 s on one thread.
+reenable_high at the slow corner on the extracted core, took 178 s on one thread.
 
 ## Documents
 
