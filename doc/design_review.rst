@@ -231,11 +231,12 @@ Cases from the review of the design as built
    * - R7
      - The tap buffer's outputs reach 86.4% of vdd in the ring at ss, 85 C, 1.08 V in the high
        range, and the buffer bench gives 69.0% there with its 0.6 V pp input. With the gated buffer
-       of R6 the bench gives 68.8% there and 92.8% at the slow corner itself (87.5% before).
+       of R6 the bench gives 68.8% there and 92.8% at the slow corner itself (87.5% before), and
+       89.4% at ff, 85 C, 1.08 V, where the old buffer passed (crossings record).
      - blocks clock_high at that crossing
      - Not fixed. Stages of 0.13 um after the first reach 90 to 101% but raise the input offset to
        3.97 to 5.06 mV against the 3.5 mV row (doc/notes/buffer-current-drive.rst).
-     - row buf_swing_slow (open); crossings record
+     - rows buf_swing_slow and buf_swing_fast_low (open); crossings record
    * - R8
      - The Leeson estimate takes a fixed swing at every corner.
      - cosmetic

@@ -1,6 +1,6 @@
 # Block benches at the crossings
 
-Made by `make crossings` (scripts/crossings.sh) on "Enable order, faster nbias, re-enable and power-up benches, range voltage rows split, swing order case, with uncommitted circuit changes". Each block's shortest bench ran
+Made by `make crossings` (scripts/crossings.sh) on "README and review figures from the final clean-clone run". Each block's shortest bench ran
 once at each crossing through `signoff sim`, on the schematic except for the range cell, which is
 simulated from its drawn layout. The lines below are what each run printed, figures and rows alike.
 A row line saying missed is a miss at that crossing.
@@ -75,20 +75,20 @@ exit 1
 `signoff sim buf --corner slow_cold --samples 0`
 
 ```
-buf slow_cold: qproduct=5.0564e-10, qnorm=1.6095e-08, cin_ff=31.416, tina=4.7833e-09, tinb=4.892e-09, 
-touta=4.7558e-09, toutb=4.8638e-09, dela=1.8988e-10, delb=1.8917e-10, delay_ps=189.88, skew_ps=0.70946, 
-maxa=0.95921, mina=0.013983, maxb=0.97092, minb=0.0044503, out_swing_pct=87.521, isupply=-0.0015147, 
-idd_ma=1.5147
-buf slow_cold temp=-20: qproduct=5.0564e-10, qnorm=1.6095e-08, cin_ff=31.416, tina=4.7833e-09, 
-tinb=4.892e-09, touta=4.7558e-09, toutb=4.8638e-09, dela=1.8988e-10, delb=1.8917e-10, delay_ps=189.88, 
-skew_ps=0.70946, maxa=0.95921, mina=0.013983, maxb=0.97092, minb=0.0044503, out_swing_pct=87.521, 
-isupply=-0.0015147, idd_ma=1.5147
-buf slow_cold temp=85: qproduct=5.0443e-10, qnorm=1.6098e-08, cin_ff=31.335, tina=4.7833e-09, tinb=4.892e-09, 
-touta=4.7577e-09, toutb=4.8663e-09, dela=1.9182e-10, delb=1.9173e-10, delay_ps=191.82, skew_ps=0.092137, 
-maxa=0.8714, mina=0.12641, maxb=0.87483, minb=0.11238, out_swing_pct=68.981, isupply=-0.0016205, idd_ma=1.6205
-row buf_swing, missed on the schematic: 87.5207 % (at least 90) at slow_cold
-row buf_swing_slow, missed on the schematic: 68.9806 % (at least 90) at slow_cold temp=85; 2 values from 
-68.981 to 87.521, 2 outside
+buf slow_cold: qproduct=5.0588e-10, qnorm=1.6074e-08, cin_ff=31.471, tina=4.7833e-09, tinb=4.892e-09, 
+touta=4.7454e-09, toutb=4.8543e-09, dela=1.7952e-10, delb=1.7967e-10, delay_ps=179.52, skew_ps=-0.15188, 
+maxa=1.0149, mina=0.012791, maxb=1.0179, minb=-0.0018507, out_swing_pct=92.792, isupply=-0.0014839, 
+idd_ma=1.4839
+buf slow_cold temp=-20: qproduct=5.0588e-10, qnorm=1.6074e-08, cin_ff=31.471, tina=4.7833e-09, 
+tinb=4.892e-09, touta=4.7454e-09, toutb=4.8543e-09, dela=1.7952e-10, delb=1.7967e-10, delay_ps=179.52, 
+skew_ps=-0.15188, maxa=1.0149, mina=0.012791, maxb=1.0179, minb=-0.0018507, out_swing_pct=92.792, 
+isupply=-0.0014839, idd_ma=1.4839
+buf slow_cold temp=85: qproduct=5.058e-10, qnorm=1.6073e-08, cin_ff=31.469, tina=4.7833e-09, tinb=4.892e-09, 
+touta=4.7496e-09, toutb=4.8588e-09, dela=1.8366e-10, delb=1.8423e-10, delay_ps=183.66, skew_ps=-0.57424, 
+maxa=0.90094, mina=0.15827, maxb=0.90347, minb=0.1356, out_swing_pct=68.766, isupply=-0.0015868, idd_ma=1.5868
+row buf_swing, met on the schematic: 92.7924 % (at least 90) at slow_cold
+row buf_swing_slow, missed on the schematic: 68.7656 % (at least 90) at slow_cold temp=85; 2 values from 
+68.766 to 92.792, 1 outside
 exit 1
 ```
 
@@ -154,21 +154,21 @@ exit 1
 `signoff sim buf --corner fast_hot_low --samples 0`
 
 ```
-buf fast_hot_low: qproduct=5.5541e-10, qnorm=1.6037e-08, cin_ff=34.634, tina=4.7833e-09, tinb=4.8921e-09, 
-touta=4.731e-09, toutb=4.8397e-09, dela=1.6501e-10, delb=1.6504e-10, delay_ps=165.01, skew_ps=-0.031378, 
-maxa=1.0393, mina=0.047669, maxb=1.0393, minb=0.047756, out_swing_pct=91.812, isupply=-0.0027419, 
-idd_ma=2.7419
-buf fast_hot_low temp=-20: qproduct=5.5713e-10, qnorm=1.6025e-08, cin_ff=34.766, tina=4.7834e-09, 
-tinb=4.8921e-09, touta=4.7297e-09, toutb=4.8385e-09, dela=1.6376e-10, delb=1.6381e-10, delay_ps=163.76, 
-skew_ps=-0.051248, maxa=1.1115, mina=-0.017894, maxb=1.1114, minb=-0.017869, out_swing_pct=104.56, 
-isupply=-0.0025494, idd_ma=2.5494
-buf fast_hot_low temp=85: qproduct=5.5541e-10, qnorm=1.6037e-08, cin_ff=34.634, tina=4.7833e-09, 
-tinb=4.8921e-09, touta=4.731e-09, toutb=4.8397e-09, dela=1.6501e-10, delb=1.6504e-10, delay_ps=165.01, 
-skew_ps=-0.031378, maxa=1.0393, mina=0.047669, maxb=1.0393, minb=0.047756, out_swing_pct=91.812, 
-isupply=-0.0027419, idd_ma=2.7419
-row buf_swing, met on the schematic: 91.8117 % (at least 90) at fast_hot_low
-row buf_swing_slow, met on the schematic: 91.8117 % (at least 90) at fast_hot_low temp=85; 2 values from 
-91.812 to 104.56
+buf fast_hot_low: qproduct=5.6145e-10, qnorm=1.6009e-08, cin_ff=35.071, tina=4.7834e-09, tinb=4.8921e-09, 
+touta=4.729e-09, toutb=4.8378e-09, dela=1.6307e-10, delb=1.6313e-10, delay_ps=163.07, skew_ps=-0.06562, 
+maxa=1.0264, mina=0.060211, maxb=1.026, minb=0.0604, out_swing_pct=89.407, isupply=-0.0026924, idd_ma=2.6924
+buf fast_hot_low temp=-20: qproduct=5.631e-10, qnorm=1.6003e-08, cin_ff=35.188, tina=4.7834e-09, 
+tinb=4.8921e-09, touta=4.7282e-09, toutb=4.837e-09, dela=1.622e-10, delb=1.6229e-10, delay_ps=162.2, 
+skew_ps=-0.090086, maxa=1.1032, mina=-0.013286, maxb=1.1031, minb=-0.013173, out_swing_pct=103.36, 
+isupply=-0.0025123, idd_ma=2.5123
+buf fast_hot_low temp=85: qproduct=5.6145e-10, qnorm=1.6009e-08, cin_ff=35.071, tina=4.7834e-09, 
+tinb=4.8921e-09, touta=4.729e-09, toutb=4.8378e-09, dela=1.6307e-10, delb=1.6313e-10, delay_ps=163.07, 
+skew_ps=-0.06562, maxa=1.0264, mina=0.060211, maxb=1.026, minb=0.0604, out_swing_pct=89.407, 
+isupply=-0.0026924, idd_ma=2.6924
+row buf_swing, missed on the schematic: 89.407 % (at least 90) at fast_hot_low
+row buf_swing_slow, missed on the schematic: 89.407 % (at least 90) at fast_hot_low temp=85; 2 values from 
+89.407 to 103.36, 1 outside
+exit 1
 ```
 
 ## slow_hot_low
@@ -233,20 +233,20 @@ exit 1
 `signoff sim buf --corner slow_hot_low --samples 0`
 
 ```
-buf slow_hot_low: qproduct=5.0443e-10, qnorm=1.6098e-08, cin_ff=31.335, tina=4.7833e-09, tinb=4.892e-09, 
-touta=4.7577e-09, toutb=4.8663e-09, dela=1.9182e-10, delb=1.9173e-10, delay_ps=191.82, skew_ps=0.092137, 
-maxa=0.8714, mina=0.12641, maxb=0.87483, minb=0.11238, out_swing_pct=68.981, isupply=-0.0016205, idd_ma=1.6205
-buf slow_hot_low temp=-20: qproduct=5.0564e-10, qnorm=1.6095e-08, cin_ff=31.416, tina=4.7833e-09, 
-tinb=4.892e-09, touta=4.7558e-09, toutb=4.8638e-09, dela=1.8988e-10, delb=1.8917e-10, delay_ps=189.88, 
-skew_ps=0.70946, maxa=0.95921, mina=0.013983, maxb=0.97092, minb=0.0044503, out_swing_pct=87.521, 
-isupply=-0.0015147, idd_ma=1.5147
-buf slow_hot_low temp=85: qproduct=5.0443e-10, qnorm=1.6098e-08, cin_ff=31.335, tina=4.7833e-09, 
-tinb=4.892e-09, touta=4.7577e-09, toutb=4.8663e-09, dela=1.9182e-10, delb=1.9173e-10, delay_ps=191.82, 
-skew_ps=0.092137, maxa=0.8714, mina=0.12641, maxb=0.87483, minb=0.11238, out_swing_pct=68.981, 
-isupply=-0.0016205, idd_ma=1.6205
-row buf_swing, missed on the schematic: 68.9806 % (at least 90) at slow_hot_low
-row buf_swing_slow, missed on the schematic: 68.9806 % (at least 90) at slow_hot_low temp=85; 2 values from 
-68.981 to 87.521, 2 outside
+buf slow_hot_low: qproduct=5.058e-10, qnorm=1.6073e-08, cin_ff=31.469, tina=4.7833e-09, tinb=4.892e-09, 
+touta=4.7496e-09, toutb=4.8588e-09, dela=1.8366e-10, delb=1.8423e-10, delay_ps=183.66, skew_ps=-0.57424, 
+maxa=0.90094, mina=0.15827, maxb=0.90347, minb=0.1356, out_swing_pct=68.766, isupply=-0.0015868, idd_ma=1.5868
+buf slow_hot_low temp=-20: qproduct=5.0588e-10, qnorm=1.6074e-08, cin_ff=31.471, tina=4.7833e-09, 
+tinb=4.892e-09, touta=4.7454e-09, toutb=4.8543e-09, dela=1.7952e-10, delb=1.7967e-10, delay_ps=179.52, 
+skew_ps=-0.15188, maxa=1.0149, mina=0.012791, maxb=1.0179, minb=-0.0018507, out_swing_pct=92.792, 
+isupply=-0.0014839, idd_ma=1.4839
+buf slow_hot_low temp=85: qproduct=5.058e-10, qnorm=1.6073e-08, cin_ff=31.469, tina=4.7833e-09, 
+tinb=4.892e-09, touta=4.7496e-09, toutb=4.8588e-09, dela=1.8366e-10, delb=1.8423e-10, delay_ps=183.66, 
+skew_ps=-0.57424, maxa=0.90094, mina=0.15827, maxb=0.90347, minb=0.1356, out_swing_pct=68.766, 
+isupply=-0.0015868, idd_ma=1.5868
+row buf_swing, missed on the schematic: 68.7656 % (at least 90) at slow_hot_low
+row buf_swing_slow, missed on the schematic: 68.7656 % (at least 90) at slow_hot_low temp=85; 2 values from 
+68.766 to 92.792, 1 outside
 exit 1
 ```
 
@@ -312,20 +312,19 @@ exit 1
 `signoff sim buf --corner slow_bcs --samples 0`
 
 ```
-buf slow_bcs: qproduct=5.1463e-10, qnorm=1.6065e-08, cin_ff=32.033, tina=4.7833e-09, tinb=4.892e-09, 
-touta=4.7496e-09, toutb=4.8585e-09, dela=1.8373e-10, delb=1.8392e-10, delay_ps=183.72, skew_ps=-0.19855, 
-maxa=0.95811, mina=0.18638, maxb=0.96156, minb=0.18817, out_swing_pct=71.456, isupply=-0.0018081, 
-idd_ma=1.8081
-buf slow_bcs temp=-20: qproduct=5.1463e-10, qnorm=1.6065e-08, cin_ff=32.033, tina=4.7833e-09, tinb=4.892e-09, 
-touta=4.7496e-09, toutb=4.8585e-09, dela=1.8373e-10, delb=1.8392e-10, delay_ps=183.72, skew_ps=-0.19855, 
-maxa=0.95811, mina=0.18638, maxb=0.96156, minb=0.18817, out_swing_pct=71.456, isupply=-0.0018081, 
-idd_ma=1.8081
-buf slow_bcs temp=85: qproduct=5.1304e-10, qnorm=1.6073e-08, cin_ff=31.92, tina=4.7833e-09, tinb=4.892e-09, 
-touta=4.7488e-09, toutb=4.8577e-09, dela=1.8292e-10, delb=1.8307e-10, delay_ps=182.92, skew_ps=-0.14913, 
-maxa=0.84322, mina=0.26972, maxb=0.8444, minb=0.27058, out_swing_pct=53.102, isupply=-0.0019068, idd_ma=1.9068
-row buf_swing, missed on the schematic: 71.4563 % (at least 90) at slow_bcs
-row buf_swing_slow, missed on the schematic: 53.1018 % (at least 90) at slow_bcs temp=85; 2 values from 
-53.102 to 71.456, 2 outside
+buf slow_bcs: qproduct=5.2022e-10, qnorm=1.604e-08, cin_ff=32.433, tina=4.7833e-09, tinb=4.892e-09, 
+touta=4.7481e-09, toutb=4.8572e-09, dela=1.8215e-10, delb=1.8257e-10, delay_ps=182.15, skew_ps=-0.42402, 
+maxa=0.97564, mina=0.2045, maxb=0.97955, minb=0.2078, out_swing_pct=71.402, isupply=-0.0017523, idd_ma=1.7523
+buf slow_bcs temp=-20: qproduct=5.2022e-10, qnorm=1.604e-08, cin_ff=32.433, tina=4.7833e-09, tinb=4.892e-09, 
+touta=4.7481e-09, toutb=4.8572e-09, dela=1.8215e-10, delb=1.8257e-10, delay_ps=182.15, skew_ps=-0.42402, 
+maxa=0.97564, mina=0.2045, maxb=0.97955, minb=0.2078, out_swing_pct=71.402, isupply=-0.0017523, idd_ma=1.7523
+buf slow_bcs temp=85: qproduct=5.1902e-10, qnorm=1.6041e-08, cin_ff=32.355, tina=4.7833e-09, tinb=4.892e-09, 
+touta=4.7472e-09, toutb=4.8561e-09, dela=1.8125e-10, delb=1.8153e-10, delay_ps=181.25, skew_ps=-0.27797, 
+maxa=0.84584, mina=0.28311, maxb=0.84901, minb=0.28451, out_swing_pct=52.104, isupply=-0.0018501, 
+idd_ma=1.8501
+row buf_swing, missed on the schematic: 71.4018 % (at least 90) at slow_bcs
+row buf_swing_slow, missed on the schematic: 52.1044 % (at least 90) at slow_bcs temp=85; 2 values from 
+52.104 to 71.402, 2 outside
 exit 1
 ```
 
@@ -391,17 +390,19 @@ exit 1
 `signoff sim buf --corner fast_wcs --samples 0`
 
 ```
-buf fast_wcs: qproduct=5.626e-10, qnorm=1.6024e-08, cin_ff=35.109, tina=4.7834e-09, tinb=4.8921e-09, 
-touta=4.7276e-09, toutb=4.8363e-09, dela=1.6166e-10, delb=1.6163e-10, delay_ps=161.66, skew_ps=0.029173, 
-maxa=1.3244, mina=-0.0088384, maxb=1.3247, minb=-0.0086269, out_swing_pct=101, isupply=-0.00338, idd_ma=3.38
-buf fast_wcs temp=-20: qproduct=5.6768e-10, qnorm=1.6014e-08, cin_ff=35.45, tina=4.7834e-09, tinb=4.8921e-09, 
-touta=4.7239e-09, toutb=4.8325e-09, dela=1.5792e-10, delb=1.5785e-10, delay_ps=157.92, skew_ps=0.065155, 
-maxa=1.3573, mina=-0.029971, maxb=1.3574, minb=-0.029838, out_swing_pct=105.09, isupply=-0.0031592, 
-idd_ma=3.1592
-buf fast_wcs temp=85: qproduct=5.626e-10, qnorm=1.6024e-08, cin_ff=35.109, tina=4.7834e-09, tinb=4.8921e-09, 
-touta=4.7276e-09, toutb=4.8363e-09, dela=1.6166e-10, delb=1.6163e-10, delay_ps=161.66, skew_ps=0.029173, 
-maxa=1.3244, mina=-0.0088384, maxb=1.3247, minb=-0.0086269, out_swing_pct=101, isupply=-0.00338, idd_ma=3.38
-row buf_swing, met on the schematic: 101.004 % (at least 90) at fast_wcs
-row buf_swing_slow, met on the schematic: 101.004 % (at least 90) at fast_wcs temp=85; 2 values from 101 to 
-105.09
+buf fast_wcs: qproduct=5.6405e-10, qnorm=1.6004e-08, cin_ff=35.243, tina=4.7834e-09, tinb=4.8921e-09, 
+touta=4.7261e-09, toutb=4.8348e-09, dela=1.6014e-10, delb=1.6012e-10, delay_ps=160.14, skew_ps=0.019062, 
+maxa=1.3147, mina=-0.0072789, maxb=1.3148, minb=-0.0068587, out_swing_pct=100.13, isupply=-0.0033513, 
+idd_ma=3.3513
+buf fast_wcs temp=-20: qproduct=5.6812e-10, qnorm=1.5998e-08, cin_ff=35.513, tina=4.7834e-09, 
+tinb=4.8921e-09, touta=4.7225e-09, toutb=4.8311e-09, dela=1.5651e-10, delb=1.5646e-10, delay_ps=156.51, 
+skew_ps=0.051673, maxa=1.3511, mina=-0.029673, maxb=1.3513, minb=-0.029584, out_swing_pct=104.61, 
+isupply=-0.0031379, idd_ma=3.1379
+buf fast_wcs temp=85: qproduct=5.6405e-10, qnorm=1.6004e-08, cin_ff=35.243, tina=4.7834e-09, tinb=4.8921e-09, 
+touta=4.7261e-09, toutb=4.8348e-09, dela=1.6014e-10, delb=1.6012e-10, delay_ps=160.14, skew_ps=0.019062, 
+maxa=1.3147, mina=-0.0072789, maxb=1.3148, minb=-0.0068587, out_swing_pct=100.13, isupply=-0.0033513, 
+idd_ma=3.3513
+row buf_swing, met on the schematic: 100.127 % (at least 90) at fast_wcs
+row buf_swing_slow, met on the schematic: 100.127 % (at least 90) at fast_wcs temp=85; 2 values from 100.13 
+to 104.61
 ```
