@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Runs each block's shortest bench once at the crossings of the specification's ranges, on the schematic,
-# and writes doc/runs/crossings.md with every figure and row line that signoff printed.
+# Runs each block's shortest bench once at the crossings of the specification's ranges, on the schematic
+# except for the drawn range cell, and writes doc/runs/crossings.md with every figure and row line that signoff printed.
 set -euo pipefail
 
 jobs=${JOBS:-$(nproc)}

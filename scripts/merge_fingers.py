@@ -25,7 +25,7 @@ def main(source, target):
     lines = open(source).read().splitlines()
     if not any(line.startswith(".subckt") for line in lines) or not any(line.startswith(".ends") for line in lines):
         raise SystemExit(f"merge_fingers: {source} holds no subcircuit")
-    kept, groups, order = [], {}, []
+    kept, groups = [], {}
     for line in lines:
         words = line.split()
         if len(words) > 5 and words[0][0] in "Xx" and words[5] in MOS:
@@ -40,7 +40,6 @@ def main(source, target):
             key = (model, first, gate, second, bulk, params["l"])
             if key not in groups:
                 groups[key] = {"w": 0.0, "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0, "ng": 0, "rest": {}}
-                order.append(key)
                 kept.append(key)
             group = groups[key]
             own, other = ("ad", "as") if drain == first else ("as", "ad")
@@ -56,20 +55,20 @@ def main(source, target):
             kept.append(line)
 
     out = []
-    for index, item in enumerate(kept):
+    for item in kept:
         if isinstance(item, tuple):
             model, first, gate, second, bulk, length = item
             group = groups[item]
             rest = " ".join(f"{k}={v}" for k, v in group["rest"].items())
-            out.append(f"XM{order.index(item)} {first} {gate} {second} {bulk} {model} w={group['w']:.6g} l={length} "
+            out.append(f"XM{len(out)} {first} {gate} {second} {bulk} {model} w={group['w']:.6g} l={length} "
                        f"ng={group['ng']} ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} "
                        f"ps={group['ps']:.6g} {rest}".rstrip())
         else:
             out.append(item)
-    out.insert(1, f"* fingers merged by scripts/merge_fingers.py: {sum(g['ng'] for g in groups.values())} "
-                  f"fingers into {len(groups)} devices")
+    summary = f"{sum(g['ng'] for g in groups.values())} fingers into {len(groups)} devices"
+    out.insert(1, f"* fingers merged by scripts/merge_fingers.py: {summary}")
     open(target, "w").write("\n".join(out) + "\n")
-    print(f"merge_fingers: {sum(g['ng'] for g in groups.values())} fingers into {len(groups)} devices")
+    print(f"merge_fingers: {summary}")
 
 
 if __name__ == "__main__":

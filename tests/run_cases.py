@@ -1,6 +1,7 @@
-"""Known-answer tests of the clock figures in bench/clock_figures.inc.
+"""Known-answer tests of the clock figures in bench/clock_figures.inc and the power-up figures in bench/powerup.inc.
 
-Each deck in tests/cases feeds ideal phases and taps into the same measurement that osc_high and osc_low use.
+Each deck in tests/cases feeds ideal phases and taps into the same measurement that the osc, reenable and powerup
+benches use.
 tests/cases/expected.txt gives each figure with its tolerance, or says that the case must fail. Cases named in
 tests/known_misses are reported but do not fail the run.
 """
@@ -71,7 +72,7 @@ def main():
         else:
             failed += 1
             print(f"FAIL  {case}: {'; '.join(problems)}")
-    print(f"clock figure cases: {passed} passed, {failed} failed, {listed} listed misses")
+    print(f"measurement cases: {passed} passed, {failed} failed, {listed} listed misses")
     return 1 if failed else 0
 
 
