@@ -105,11 +105,10 @@ printed at the end of every check.
 | `make sweep` | the direction sweep over 16 noise seeds at typical, written to `doc/runs/` (`sweep-slow`, `sweep-fast` at the other corners) |
 | `make plots` | the waveform plots in `doc/img/` (needs matplotlib) |
 
-`make check` on a clean clone took 789 and 804 s in the last two runs on this machine's 8 cores
-(`.ci/run` 13 min 24 s in all, 79 CPU-minutes, in the last); its sign-off run of `signoff/ringclock.toml`
-used 4361 CPU-seconds, so the 30-minute
-aim holds on 8 cores only (about 40 minutes are to be expected on 2). The longest single transient,
-reenable_high at the slow corner on the extracted core, took 178 s on one thread.
+`make check` on a clean clone took 789, 804 and 828 s in the last three runs on this machine's 8 cores
+(`.ci/run` 13 min 48 s in all, 83 CPU-minutes, in the last); its sign-off run of `signoff/ringclock.toml`
+used 4582 CPU-seconds, so the 30-minute aim holds on 8 cores only (about 40 minutes are to be expected on
+2). The longest single transient, reenable_high at the slow corner on the extracted core, took 178 s on one thread.
 
 ## Documents
 
