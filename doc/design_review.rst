@@ -134,9 +134,9 @@ Cases from the second review
      - blocks every row in the low range
      - A damper in every section (ringclock_damp), and range-cell plate pull-downs of about 30 ohm
        that damp the same modes through the range capacitors in the low range. Every in-phase pattern
-       that the stages feed now decays, at -14.1 to -18.2/ns in the high range and -12.8 to -21.2/ns
-       in the low range over the three corners, while the clockwise wave grows at 5.9 to 8.2 and 0.9
-       to 2.3/ns (modes benches, signoff run, schematic). With the damper resistor planted a hundred
+       that the stages feed now decays, at -23.5 to -27.5/ns in the high range and -36.5 to -38.8/ns
+       in the low range over the three corners, while the clockwise wave grows at 5.2 to 6.1 and 0.6
+       to 1.5/ns (modes benches as rebuilt for R4, extracted core). With the damper resistor planted a hundred
        times too long, the high range's in-phase modes grow at +3.0 to +4.7/ns (modes benches by
        signoff sim in a patched copy, with the second buffer cut). That fault, damper_kilohm, was
        retired when the core was drawn: a 320 um resistor does not fit the damper cell, and a slip
@@ -184,8 +184,10 @@ Cases from the review of the design as built
        The 18 mA plan is missed by 0.5 mA in the high range, because no buffer sizing that draws less held its
        swing at slow and its offset together (doc/notes/buffer-current-drive.rst). The replica servo
        for nbias was not built; the crossings with passives against transistors show the spread
-       (doc/runs/crossings.md). The bench at iref 10% high and low comes with the model.
-     - rows idd_high and idd_low; crossings record
+       (doc/runs/crossings.md). With the reference 10% high the high range draws 19.33 mA at
+       typical, and with it 10% low the low range swings 830 mV pp at slow (iref_high and iref_low
+       benches, extracted core).
+     - rows idd_high, idd_low, idd_iref_high (typical) and swing_iref_low (slow); crossings record
    * - R3
      - The range bench saw the schematic, so its off-load row could not see the drawn switch.
      - margin, threatens model_high
@@ -197,11 +199,18 @@ Cases from the review of the design as built
        schematic (doc/notes/core-line-load.rst).
      - rows range_off_load (open) and core_load_high; core_ac bench
    * - R4
-     - The modes benches kick inside the bias settling and read windows near the solver's
+     - The modes benches kicked inside the bias settling and read windows near the solver's
        resolution.
      - cosmetic
-     - Comes with the model, which reuses those benches.
-     - not yet covered
+     - The modes benches start at the ring's operating point with en already high, so no bias is
+       settling, and kick 1 ns into the run. A later kick is worse, because the solver's own seed
+       grows with the clockwise wave from the start: kicked at 4 ns, the high range at slow read
+       mostly that seed (kick_ratio 1.10). Each deck runs a second transient with the kicks doubled
+       and prints kick_ratio, the ratio of window averages furthest from 2: 1.994 to 2.031 over both
+       ranges and three corners. With the bias settled the in-phase modes decay at -23.5 to
+       -27.5/ns (high range) and -36.5 to -38.8/ns (low range), so their windows are 0.15 ns long,
+       and the clockwise wave grows at 5.2 to 6.1/ns and 0.6 to 1.5/ns (modes benches, extracted).
+     - rows kick_linear_high, kick_linear_low and the four in-phase rows; cases modes_* in tests/cases
    * - R5
      - With en tied high the outputs were valid 29 ns after the supply reached 1.08 V at slow in
        the low range. The slow node was nbias (3.8 pF of gate couplings and reservoir behind about
@@ -240,8 +249,14 @@ Cases from the review of the design as built
    * - R8
      - The Leeson estimate takes a fixed swing at every corner.
      - cosmetic
-     - Comes with the model issue's noise bench.
-     - not yet covered
+     - The noise bench runs a copy of the stage on one section for 10 ns, sensing the section that
+       it drives and loaded by the section's resistance times cos(22.5 degrees), and takes its
+       peak-to-peak swing as the carrier, printed as swing_used_mvpp: 2342, 1948 and 2344 mV at
+       typical, slow and fast, for -111.3, -110.7 and -110.5 dBc/Hz (schematic stage). The ring's
+       taps carry a third harmonic, so their peak-to-peak swing is about 14% below their fundamental
+       (2100, 1820 and 2290 mV pp, extracted, a Fourier readout outside CI). The copy's swing is 0.2
+       to 0.95 dB above that fundamental.
+     - noise bench; row phase_noise_high (stretch)
    * - X1
      - The drawn crossover returns a7 and b7 to stage 0 over 490 um of TopMetal2, which adds 55 fF
        to those two nodes. The reflection moved the taps: 2.94 degrees at typical (osc_high,

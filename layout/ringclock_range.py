@@ -12,6 +12,7 @@ HEIGHT = 44.0
 STRAP_A = 17.5
 STRAP_WIDTH = 6.0
 SIDE = 24.8
+CAP_X = 5.1
 PITCH = 0.51
 VSS_Y, VDD_Y, LOW_Y = 1.5, 4.2, 6.4
 CAP_Y = 16.6
@@ -67,7 +68,7 @@ def draw(layout):
     for y in SWITCH_Y:
         device("nmos", {"w": "100u", "l": "0.13u", "ng": "20"}, db.DTrans(1, False, 37.5, y))
     for side, parity, foot_y in halves:
-        device("cmim", {"w": f"{SIDE}u", "l": f"{SIDE}u"}, side * db.DTrans(STRAP_A - SIDE / 2, CAP_Y))
+        device("cmim", {"w": f"{SIDE}u", "l": f"{SIDE}u"}, side * db.DTrans(CAP_X, CAP_Y))
         device("nmos", {"w": "24u", "l": "0.13u", "ng": "6"}, side * db.DTrans(1, False, 34.5, PULL_Y))
         device("rhigh", {"w": "0.5u", "l": "34u", "b": "0"}, side * db.DTrans(2.6, RESISTOR_Y))
         device("rhigh", {"w": "0.5u", "l": "34u", "b": "0"}, side * db.DTrans(1.0, RESISTOR_Y))
@@ -96,7 +97,7 @@ def draw(layout):
         box("TopMetal1", STRAP_A - STRAP_WIDTH / 2, 0, STRAP_A + STRAP_WIDTH / 2, HEIGHT, side)
 
         # plate strap to the switch
-        box("Metal5", 30.0, CAP_Y - 0.6, 33.45, CAP_Y + SIDE + 0.6, side)
+        box("Metal5", CAP_X + SIDE + 0.1, CAP_Y - 0.6, 33.45, CAP_Y + SIDE + 0.6, side)
         box("Metal2", 32.6, PULL_Y, 33.4, SWITCH_Y[1] + 10.55, side)
         via("Metal2", "Metal5", 33.0, (SWITCH_Y[0] + SWITCH_Y[1] + 10.5) / 2, 2, 48, side)
         for i in range(21):

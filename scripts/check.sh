@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# What CI runs: the measurement and netlist cases, the layouts, then signoff on every configuration, then the open list.
+# What CI runs: the measurement, netlist and model cases, the layouts, then signoff on every configuration, then the open list.
 set -uo pipefail
 cd "$(dirname "$0")/.."
 
@@ -8,7 +8,7 @@ passed=0
 failed=0
 start=$(date +%s)
 
-for cases in tests/run_cases.py tests/merge_cases.py; do
+for cases in tests/run_cases.py tests/merge_cases.py tests/model_cases.py; do
   if python3 "$cases"; then
     passed=$((passed + 1))
   else

@@ -1,7 +1,8 @@
-"""Known-answer tests of the clock figures in bench/clock_figures.inc and the power-up figures in bench/powerup.inc.
+"""Known-answer tests of the measurements that the benches share: the clock figures (bench/clock_figures.inc), the
+power-up figures (bench/powerup.inc), the range change figure (bench/range_change.inc) and the model bench's ring
+figures (bench/model/ring_figures.inc), with whatever other cases tests/cases/expected.txt lists.
 
-Each deck in tests/cases feeds ideal phases and taps into the same measurement that the osc, reenable and powerup
-benches use.
+Each deck in tests/cases feeds ideal phases and taps into the same measurement that the benches use.
 tests/cases/expected.txt gives each figure with its tolerance, or says that the case must fail. Cases named in
 tests/known_misses are reported but do not fail the run.
 """

@@ -1,0 +1,4 @@
+mode figures, modes_linear
+.include modes_sources.inc
+.include ../../bench/modes.inc
+.end
