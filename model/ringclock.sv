@@ -136,11 +136,11 @@ module ringclock #(
 
   // running state: quarter-period steps after start-up
   logic running = 1'b0;
-
-  initial {ck0, ck90, ck180, ck270} = 4'b0000;
   integer quarter = 0;
   real quarter_s;
   event restart;
+
+  initial {ck0, ck90, ck180, ck270} = 4'b0000;
 
   function automatic logic supply_good(input real vdd_v, input real vss_v);
     return (vdd_v - vss_v) >= 0.9*supply_v;
