@@ -95,8 +95,12 @@ Findings on the plan
    * - B2
      - Bias settling of 8 ns, and growth budgeted only at typical.
      - blocks the start rows
-     - As O4, with a slow-corner bar of 7 mS differential negative conductance a stage.
-     - row stage_gdiff_slow (open, see doc/notes/stage-gain-slow.rst); start rows at slow
+     - As O4, with a slow-corner bar of 7 mS differential negative conductance a stage. The bar is
+       missed at 5.80 mS at slow (gm bench, schematic stage). Three attempts are recorded in
+       doc/notes/stage-gain-slow.rst. The best reaches 7.20 mS only with 78 fF more a node and little
+       margin left on freq_high, powerup_low and idd_iref_high, and was not made to the cell.
+       start_low at slow is 6.8 ns (extracted).
+     - row stage_gdiff_slow (open, three attempts recorded); start rows at slow
    * - B3
      - The gain stage loads about 330 fF, not 150 fF.
      - margin
@@ -193,11 +197,14 @@ Cases from the review of the design as built
      - margin, threatens model_high
      - The range cell is drawn and its bench runs on the extraction in its own configuration. The
        switch's stripes couple pa to pb by 24.8 fF, and the drawn cell loads each conductor with
-       184.7 fF at slow against the 130 fF bar (doc/notes/range-off-load-drawn.rst). The row stays
-       open with that figure. The core_ac bench gives the per-node capacitance of the extracted core
+       184.7 fF at slow against the 130 fF bar. Three attempts are recorded in
+       doc/notes/range-off-load-drawn.rst. The best, a drawn copy whose pa and pb stripes are
+       contacted at opposite ends, gives 134.8 fF at slow with a branch Q of about 20.5 once the
+       stripe resistance that the extraction omits is added. No copy meets both rows, and the row
+       stays open with its figure. The core_ac bench gives the per-node capacitance of the extracted core
        in both range states, 632 fF and 1342 fF a node at typical against 554 fF and 1301 fF on the
        schematic (doc/notes/core-line-load.rst).
-     - rows range_off_load (open) and core_load_high; core_ac bench
+     - rows range_off_load (open, three attempts recorded) and core_load_high; core_ac bench
    * - R4
      - The modes benches kicked inside the bias settling and read windows near the solver's
        resolution.
