@@ -38,9 +38,12 @@ Findings on the plan
      - A 5 fF single-ended buffer input gives about 8.4 degrees at 3 sigma in the low range.
      - blocks phase_low_mismatch
      - One buffer per tap pair, 33 fF a conductor at typical (buf bench), with the line's capacitance
-       reduced by 30 fF at the taps. The offset is 3.1 mV sigma and the phase error over mismatch 3.05
-       degrees at most (signoff run).
-     - rows phase_high_mismatch and phase_low_mismatch (8 samples); buf_offset_sigma (20 samples)
+       reduced by 30 fF at the taps. The offset is 3.1 mV sigma and the phase error over mismatch 3.97
+       and 4.02 degrees at most on the extracted core (signoff run, 8 samples).
+     - rows phase_high_mismatch and phase_low_mismatch (8 samples); buf_offset_sigma (20 samples);
+       the 100-sample run (doc/runs/mismatch.md, schematic, typical): worst 7.74 and 7.87 degrees,
+       sigma 1.66, of which about 2.8 degrees is the line's a7 and b7 trim, which the schematic core
+       does not balance
    * - O4
      - With tails switched off, nbias charges from 0 V on 100 uA at enable: 4.5 to 45 ns.
      - blocks the start rows
@@ -190,7 +193,9 @@ Cases from the review of the design as built
        for nbias was not built; the crossings with passives against transistors show the spread
        (doc/runs/crossings.md). With the reference 10% high the high range draws 19.33 mA at
        typical, and with it 10% low the low range swings 830 mV pp at slow (iref_high and iref_low
-       benches, extracted core).
+       benches, extracted core). On the extracted ring at the crossings the IP draws 14.6 mA with
+       bcs passives at ss and 21.7 mA (high range) at ff, 1.32 V, 85 C with wcs passives, where no
+       row of the specification judges supply current (crossings record).
      - rows idd_high, idd_low, idd_iref_high (typical) and swing_iref_low (slow); crossings record
    * - R3
      - The range bench saw the schematic, so its off-load row could not see the drawn switch.
@@ -246,13 +251,15 @@ Cases from the review of the design as built
        (open)
    * - R7
      - The tap buffer's outputs reach 86.4% of vdd in the ring at ss, 85 C, 1.08 V in the high
-       range, and the buffer bench gives 69.0% there with its 0.6 V pp input. With the gated buffer
+       range, and the buffer bench gives 69.0% there with its 0.6 V pp input. On the drawn core the
+       ring's outputs reach 85.1% there (osc_high, extracted, crossings record). With the gated buffer
        of R6 the bench gives 68.8% there and 92.8% at the slow corner itself (87.5% before), and
        89.4% at ff, 85 C, 1.08 V, where the old buffer passed (crossings record).
      - blocks clock_high at that crossing
      - Not fixed. Stages of 0.13 um after the first reach 90 to 101% but raise the input offset to
        3.97 to 5.06 mV against the 3.5 mV row (doc/notes/buffer-current-drive.rst).
-     - rows buf_swing_slow and buf_swing_fast_low (open); crossings record
+     - rows buf_swing_slow and buf_swing_fast_low (open); crossings record, with osc_high and
+       osc_low on the extracted core at every crossing
    * - R8
      - The Leeson estimate takes a fixed swing at every corner.
      - cosmetic
