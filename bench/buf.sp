@@ -36,15 +36,15 @@ bnorm norm 0 v='(1e-9*ddt(v(ina)))^2'
 .meas tran qnorm integ v(norm) from={tstart} to={tstop}
 .meas tran cin_ff param='1e3*qproduct/qnorm'
 
-* delays from the last crossings
+* delays from the last crossings, folded into one period
 .meas tran tina when v(diff)=0 rise=last
 .meas tran tinb when v(diff)=0 fall=last
 .meas tran touta when v(outa)='vdd/2' rise=last
 .meas tran toutb when v(outb)='vdd/2' rise=last
-.meas tran dela param='touta-tina+(touta<tina ? 1/freq : 0)'
-.meas tran delb param='toutb-tinb+(toutb<tinb ? 1/freq : 0)'
+.meas tran dela param='(touta-tina)-floor((touta-tina)*freq)/freq'
+.meas tran delb param='(toutb-tinb)-floor((toutb-tinb)*freq)/freq'
 .meas tran delay_ps param='dela*1e12'
-.meas tran skew_ps param='(dela-delb)*1e12'
+.meas tran skew_ps param='((dela-delb)-floor((dela-delb)*freq+0.5)/freq)*1e12'
 
 * swing and current
 .meas tran maxa max v(outa) from={tstart} to={tstop}

@@ -30,9 +30,9 @@ bdiff diff 0 v='v(ina)-v(inb)'
 .meas tran tinb when v(diff)=0 fall=last
 .meas tran touta when v(outa)='vdd/2' rise=last
 .meas tran toutb when v(outb)='vdd/2' rise=last
-.meas tran dela param='touta-tina+(touta<tina ? 1/freq : 0)'
-.meas tran delb param='toutb-tinb+(toutb<tinb ? 1/freq : 0)'
-.meas tran skew_ps param='(dela-delb)*1e12'
+.meas tran dela param='(touta-tina)-floor((touta-tina)*freq)/freq'
+.meas tran delb param='(toutb-tinb)-floor((toutb-tinb)*freq)/freq'
+.meas tran skew_ps param='((dela-delb)-floor((dela-delb)*freq+0.5)/freq)*1e12'
 .meas tran slope_mv_ps param='6.2831853*freq*2*amp*1e-9'
 .meas tran offset_mv param='skew_ps*slope_mv_ps/2'
 .end

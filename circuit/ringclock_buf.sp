@@ -4,8 +4,10 @@
 * The split gates let both devices of each stage conduct at 1.08 V and -20 C, where Vtn + Vtp is above
 * the supply and a self-biased inverter sits in weak inversion. Every stage is AC-coupled, so no
 * stage needs the previous one's DC level.
-* Every device is 0.2 um long. The kit's 2 nm length mismatch moves the current of a 0.13 um device near its
-* trip point by about 2%, and that was the largest part of the skew between the two chains.
+* The first three stages are 0.2 um long. The kit's 2 nm length mismatch moves the current of a 0.13 um
+* device near its trip point by about 2%, and that was the largest part of the skew between the two chains.
+* The output stage is 0.13 um long for its drive at 1.08 V, and its bias from its own pin keeps that cost
+* small.
 xpbias pbias pbias vbuf vbuf sg13_lv_pmos w=1.5u l=0.2u ng=1 ; same length as the stage pmos it mirrors into
 xrbias pbias vss vss rhigh w=0.5u l=4.5u               ; sets the current of every stage
 
@@ -34,10 +36,10 @@ xn3a d3a n3a vss vss sg13_lv_nmos w=6u l=0.2u ng=4 ; drives the output gates thr
 xp3a d3a p3a vbuf vbuf sg13_lv_pmos w=18u l=0.2u ng=12
 
 * output stage a
-xc4a d3a g4a cap_cmim w=14u l=14u                ; about 290 fF, four times the output gates
+xc4a d3a g4a cap_cmim w=17u l=17u                ; about 430 fF, five times the output gates
 xr4a outa g4a vss rhigh w=0.5u l=8u
-xn4a outa g4a vss vss sg13_lv_nmos w=8u l=0.2u ng=5
-xp4a outa g4a vbuf vbuf sg13_lv_pmos w=24u l=0.2u ng=16 ; 50 fF to 90% of vdd at 4.6 GHz, tt and fast
+xn4a outa g4a vss vss sg13_lv_nmos w=12u l=0.13u ng=5
+xp4a outa g4a vbuf vbuf sg13_lv_pmos w=24u l=0.13u ng=16 ; 50 fF at 4.6 GHz, ff at 1.08 V included
 
 * input stage b
 xcn1b inb n1b cap_cmim w=5.5u l=5.5u             ; about 45 fF
@@ -64,10 +66,10 @@ xn3b d3b n3b vss vss sg13_lv_nmos w=6u l=0.2u ng=4 ; drives the output gates thr
 xp3b d3b p3b vbuf vbuf sg13_lv_pmos w=18u l=0.2u ng=12
 
 * output stage b
-xc4b d3b g4b cap_cmim w=14u l=14u                ; about 290 fF, four times the output gates
+xc4b d3b g4b cap_cmim w=17u l=17u                ; about 430 fF, five times the output gates
 xr4b outb g4b vss rhigh w=0.5u l=8u
-xn4b outb g4b vss vss sg13_lv_nmos w=8u l=0.2u ng=5
-xp4b outb g4b vbuf vbuf sg13_lv_pmos w=24u l=0.2u ng=16 ; 50 fF to 90% of vdd at 4.6 GHz, tt and fast
+xn4b outb g4b vss vss sg13_lv_nmos w=12u l=0.13u ng=5
+xp4b outb g4b vbuf vbuf sg13_lv_pmos w=24u l=0.13u ng=16 ; 50 fF at 4.6 GHz, ff at 1.08 V included
 
 * supply switch
 * Every stage and the bias run from vbuf, so the cell draws only leakage while en is low. All its nodes

@@ -242,12 +242,14 @@ Cases from the review of the design as built
      - Fixed in part. A 600 um pmos header, driven from an inverter of en, cuts the whole buffer,
        and a 1 um nmos holds each output low; the pmos gate resistors are cut to about 12 kohm so
        the gates settle within a few ns (doc/notes/buffer-enable.rst, which also records three
-       earlier attempts). With en low the outputs sit at 0.02% of vdd or less and the IP draws
-       0.397 mA at typical. The first pulses after enable still miss: 491% width error at typical,
-       902% and a 64.9% peak at slow, because the self-bias loops restart from 0 V through 24 kohm;
-       shorter self-bias resistors cost a third of the swing at slow. The first output edges after
-       enable are shown in doc/img/enable_edges.png.
-     - rows disabled_output and disabled_current; enable_pulses, enable_peaks and enable_valleys
+       earlier attempts). With en low the outputs sit at 0.03% of vdd or less and the IP draws
+       0.397 mA at typical. With the 0.13 um output stage (R7) the first peaks reach 91.5% of vdd at
+       slow, so enable_peaks is met. The first pulses still miss (900% width error at slow, 39.5%
+       valley at typical) because the self-bias loops restart from 0 V. A release gate on the output
+       stage came within 0.5% of every enable row at slow on the buffer alone, but it was fragile and
+       its header cost 6 to 14% of swing at slow (doc/notes/buffer-enable.rst). The first output
+       edges after enable are shown in doc/img/enable_edges.png.
+     - rows disabled_output, disabled_current and enable_peaks; enable_pulses and enable_valleys
        (open)
    * - R7
      - The tap buffer's outputs reach 86.4% of vdd in the ring at ss, 85 C, 1.08 V in the high
@@ -256,9 +258,13 @@ Cases from the review of the design as built
        of R6 the bench gives 68.8% there and 92.8% at the slow corner itself (87.5% before), and
        89.4% at ff, 85 C, 1.08 V, where the old buffer passed (crossings record).
      - blocks clock_high at that crossing
-     - Not fixed. Stages of 0.13 um after the first reach 90 to 101% but raise the input offset to
-       3.97 to 5.06 mV against the 3.5 mV row (doc/notes/buffer-current-drive.rst).
-     - rows buf_swing_slow and buf_swing_fast_low (open); crossings record, with osc_high and
+     - Fixed in part. The output stage is 0.13 um long (12 and 24 um) behind a 430 fF coupling
+       capacitor. The buffer bench gives 99.1% at ff, 85 C, 1.08 V, 99.8% at slow and 82.9% at ss,
+       85 C, 1.08 V, with an offset of 3.32 mV sigma. The ring reaches 102.0% at ss, 85 C, 1.08 V in
+       the high range (osc_high, extracted core). More bias current, split output gates, a larger
+       third stage and static output gates were measured and not kept
+       (doc/notes/buffer-current-drive.rst).
+     - rows buf_swing_fast_low and buf_swing_slow (open); crossings record, with osc_high and
        osc_low on the extracted core at every crossing
    * - R8
      - The Leeson estimate takes a fixed swing at every corner.

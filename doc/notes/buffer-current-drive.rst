@@ -51,3 +51,74 @@ devices and an output stage biased from its own output. A current bias cuts the 
 only where the mirror sets it, and in the second and third stages 35 to 45% of the typical current
 is class-AB current that grows with the signal. No sizing met 90% at both slow temperatures
 together with 3.5 mV, let alone with 2.2 mA, and the cell is unchanged.
+
+Output stage at 0.13 um
+-----------------------
+
+The output stage is now 0.13 um long, with a 12 um nmos, a 24 um pmos and a 17 um coupling
+capacitor (about 430 fF). It is still biased from its own pin, so its trip-point mismatch shows as a
+duty-cycle change that the pin loop removes, and the offset rose only from 3.10 to 3.32 mV sigma.
+The stages before it keep 0.2 um. The current is nearly unchanged (2.67 against 2.63 mA at
+typical), and the swing at ff, 85 C and 1.08 V now meets its row. The swing at ss, 85 C and 1.08 V is still short of 90%.
+
+.. list-table:: Tap buffer with the 0.13 um output stage (buf and buf_offset benches, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Output swing
+     - Supply current
+   * - Typical
+     - 102.9%
+     - 2.67 mA
+   * - Slow, -20 C
+     - 99.8%
+     - 1.58 mA
+   * - Slow, 85 C
+     - 82.9%
+     - 1.70 mA
+   * - Fast
+     - 100.7%
+     - 3.96 mA
+   * - Fast, 1.08 V
+     - 99.1%
+     - 2.80 mA
+   * - Offset sigma, 20 samples, typical
+     - 3.32 mV
+     -
+
+These further changes were measured for the swing at ss, 85 C and 1.08 V and did not land. Each
+row names what it cost.
+
+.. list-table:: Further attempts on the slow, hot swing (buf and buf_offset benches, schematic)
+   :header-rows: 1
+
+   * - Change
+     - Slow, -20 C / 85 C
+     - Typical current
+     - Offset sigma
+   * - the previous cell with its bias current raised by about 30% and 65% (rhigh of 3.5 and 2.7 um)
+     - 92.6% / 69.5% and 91.2% / 68.5%
+     - 2.83 and 3.03 mA
+     - not run
+   * - the previous output stage with split gates, its pmos mirrored from pbias
+     - 86.7% / 70.5%
+     - 2.77 mA
+     - not run
+   * - the landed output stage with a 20 um coupling capacitor and a 24 um / 8 um third stage
+     - 99.6% / 86.0%
+     - 2.88 mA
+     - 3.25 mV
+   * - static gates after a self-biased stage (a nand that takes the release and an inverter into
+       the pin), in five variants with two or three split-gate stages ahead
+     - 107 to 110% / 103 to 107%
+     - 2.66 to 3.52 mA
+     - 4.2 to 5.9 mV in the four variants run
+
+The bias current does not set the swing at 85 C, because the self-biased output stage carries its
+own class-A current, about 0.19 mA at ss and 85 C, and rests near both thresholds there. Static gates
+after the ac-coupled chain swing rail to rail, but every full stage at 4.6 GHz delays by 30 to 40 ps,
+and the kit's 2 nm length mismatch then adds 0.3 to 0.5 ps of skew a stage. With a static nand and
+inverter the offset from those two devices alone was 4.65 mV sigma, with the transistor mismatch of
+the other stages switched off. Feeding the pin back to the self-biased stage ahead of them made the
+loop relax at about 0.7 GHz instead of following the input. The larger third stage came closest at
+85 C but still missed, and it would add 0.5 mA to idd_high at typical, so it was not kept.

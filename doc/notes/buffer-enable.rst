@@ -126,3 +126,101 @@ through 24 kohm, and a self-bias loop has no gain while its drain sits at the ra
 outputs then stay high for about 2 ns, and their peaks reach full level only about 10 ns after en,
 while the line is at full amplitude 2.5 ns after en. With 12 kohm self-bias resistors the slow
 figures were 582%, 78.8% and 25.7%, at the cost in swing given above.
+
+Output stage at 0.13 um
+-----------------------
+
+The shorter output stage of doc/notes/buffer-current-drive.rst also shortens the recovery after
+enable at the slow corner. The first peaks now reach 90% of vdd at every corner, so the
+enable_peaks row is met.
+The first pulses still carry runts and wide lows, for the reasons above.
+
+.. list-table:: Tap buffer with the 0.13 um output stage in the ring (disabled bench, extracted core)
+   :header-rows: 1
+
+   * - Figure
+     - Typical
+     - Slow
+     - Fast
+   * - Output level with en low
+     - 0.0008%
+     - 0.0010%
+     - 0.031%
+   * - IP current with en low
+     - 0.397 mA
+     - 0.312 mA
+     - 0.493 mA
+   * - Largest pulse width error, first 20 pulses
+     - 396%
+     - 900%
+     - 263%
+   * - Lowest peak, first 20 pulses
+     - 100%
+     - 91.5%
+     - 100%
+   * - Highest valley, first 20 pulses
+     - 39.5%
+     - 31.0%
+     - 3.7%
+
+With the coupling capacitor left at 14 um the slow corner gave 813%, 86.7% and 48.8%.
+
+Release gate
+------------
+
+A gate that holds each output low until the chain has settled, and releases it while the output
+would be low, was tried and did not land. Each chain's output pmos sat behind its own 96 um header,
+and a 1 um nmos held the pin. A delay of 7.5 to 9 ns at slow (a 12 to 15 um rhigh into a 150 fF
+cap_cmim from en, reset by en) armed a flip-flop that was clocked from the output stage's gate and
+turned the header on while that gate was high. While held, the gate was biased near half the supply
+instead of from the held pin. These runs drove the buffer alone, with the tap waveforms recorded
+from the disabled bench at the slow corner, in a scratch deck that is not kept. They were made at
+the slow corner only.
+
+.. list-table:: Release gate, slow corner (buffer alone with recorded taps, schematic)
+   :header-rows: 1
+
+   * - Variant
+     - First edge after en
+     - Width error
+     - Lowest peak
+     - Highest valley
+   * - gate held at the level of a one-eighth replica of the output stage, which also clocked the
+       flip-flop
+     - 12.4 ns
+     - 8.6%
+     - 89.4%
+     - 0%
+   * - gate held from a switched rhigh divider, the flip-flop clocked from a small inverter on the
+       gate
+     - 8.5 ns
+     - 6.5%
+     - 90.0%
+     - 2.0%
+   * - as above with the divider 15% higher in its top resistor
+     - never released
+     -
+     -
+     -
+   * - as above with long rppd dividers, in two runs
+     - 8.3 and 10.1 ns
+     - 21.9 and 28.6%
+     - 64.7 and 58.9%
+     - 6.3 and 9.6%
+   * - a 24 um hold nmos in place of the header
+     - 10.1 ns
+     - 11.8%
+     - 94.1%
+     - 24.6%
+
+The best variant came within 0.5% of every enable row at slow, but it was fragile, and the header
+cost swing. Three causes were found. The held gate's bias must match the level that the pin loop
+settles to within about 20 mV at slow, or the first peaks fall short and recover with that loop's
+5 to 10 ns time constant, and half the supply only matches after the restarted chain has settled
+for about 8 ns. A transmission gate at mid-rail barely conducts at ss, -20 C and 1.08 V, so it
+rectified the gate's swing and moved its level by up to 0.1 V, and short rhigh resistors with the
+full swing across them were nonlinear as well. Last, the header's driver needs about 100 ps from
+the clock edge at slow against a 115 ps half period, so a release one cycle later could clip the
+first pulse. With the header held on, the buffer reached only 86 to 94% at slow and -20 C (buf
+bench), against 99.8% without it, and the hold nmos cost 83.5% there. The same gating behind static
+gates, which need no header, raised the offset to 4.2 to 5.9 mV (doc/notes/buffer-current-drive.rst).
