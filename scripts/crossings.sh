@@ -61,6 +61,23 @@ xargs -P "$jobs" -L 1 sh -c 'signoff sim "$0/$3.toml" "$2" --corner "$1" --sampl
 ring_misses=$(while read -r name bench source; do
   grep -E '^row .*missed|^exit' "$out/$name.$bench.txt" | sed "s/^exit/$bench at $name: exit/" || true
 done < "$out/ring.txt")
+
+# one crossing's runs as printed: heading level, crossing, then its benches
+section() {
+  local level=$1 name=$2 bench
+  shift 2
+  echo
+  echo "$level $name"
+  for bench in "$@"; do
+    echo
+    echo "\`signoff sim $bench --corner $name --samples 0\`"
+    echo
+    echo '```'
+    grep -vE '^(Not a sign-off|$)' "$out/$name.$bench.txt" | fold -w 110 -s
+    echo '```'
+  done
+}
+
 {
   echo "# Benches at the crossings"
   echo
@@ -75,16 +92,7 @@ done < "$out/ring.txt")
     echo "| $name | $process | $vdd V | $temp C | $passives |"
   done <<< "$crossings"
   while read -r name process vdd temp passives; do
-    echo
-    echo "## $name"
-    for bench in $benches; do
-      echo
-      echo "\`signoff sim $bench --corner $name --samples 0\`"
-      echo
-      echo '```'
-      grep -vE '^(Not a sign-off|$)' "$out/$name.$bench.txt" | fold -w 110 -s
-      echo '```'
-    done
+    section "##" "$name" $benches
   done <<< "$crossings"
   echo
   echo "## Whole ring on the extracted core"
@@ -106,16 +114,7 @@ done < "$out/ring.txt")
     echo "No row line of these runs says missed."
   fi
   while read -r name process vdd temp passives; do
-    echo
-    echo "### $name"
-    for bench in $ring_benches; do
-      echo
-      echo "\`signoff sim $bench --corner $name --samples 0\`"
-      echo
-      echo '```'
-      grep -vE '^(Not a sign-off|$)' "$out/$name.$bench.txt" | fold -w 110 -s
-      echo '```'
-    done
+    section "###" "$name" $ring_benches
   done <<< "$crossings"
 } > doc/runs/crossings.md
 echo "row lines missed: $(cat "$out"/*.txt | grep -c '^row .*missed' || true)"

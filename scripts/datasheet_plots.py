@@ -20,6 +20,19 @@ ROOT = Path(__file__).resolve().parent.parent
 RANGES = (("osc_high", "high range"), ("osc_low", "low range"))
 
 
+def finish(figure, name):
+    figure.tight_layout()
+    figure.savefig(ROOT / "doc" / "img" / name, dpi=80)
+    plt.close(figure)
+
+
+def label(axis, x, y, title):
+    axis.set_xlabel(x)
+    axis.set_ylabel(y)
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=7)
+
+
 def enable_time(data):
     level = data["v(vdd)"].max()/2
     return data["time"][(data["v(en)"] > level).argmax()]*1e9
@@ -38,9 +51,7 @@ def startup(runs):
         axis.set_ylabel("V")
         axis.legend(loc="upper left", fontsize=7, ncol=4)
     axes[1].set_xlabel("time after en (ns)")
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/img/startup_outputs.png", dpi=80)
-    plt.close(figure)
+    finish(figure, "startup_outputs.png")
 
 
 def line(runs):
@@ -55,9 +66,7 @@ def line(runs):
         axis.set_xlabel("time (ns)")
         axis.set_ylabel("tap differential (V)")
         axis.legend(loc="upper right", fontsize=7)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/img/line_waveform.png", dpi=80)
-    plt.close(figure)
+    finish(figure, "line_waveform.png")
 
 
 def corners(folder):
@@ -72,12 +81,8 @@ def corners(folder):
         axis.plot(order, [values[(row, corner)] for corner in order], style, label=label)
     for low, high in ((4.0, 5.2), (2.6, 3.6)):
         axis.axhspan(low, high, color="0.9", zorder=0)
-    axis.set_ylabel("frequency (GHz)")
-    axis.set_title("frequency over corners; grey: the specification's windows", fontsize=9)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/img/freq_corners.png", dpi=80)
-    plt.close(figure)
+    label(axis, "", "frequency (GHz)", "frequency over corners; grey: the specification's windows")
+    finish(figure, "freq_corners.png")
 
 
 def histogram():
@@ -90,13 +95,9 @@ def histogram():
     axis.hist([errors["high"], errors["low"]], bins=20, label=[f"high range ({len(errors['high'])} samples)",
                                                               f"low range ({len(errors['low'])} samples)"])
     axis.axvline(8, color="k", linewidth=0.8)
-    axis.set_xlabel("largest adjacent-tap phase error (deg)")
-    axis.set_ylabel("samples")
-    axis.set_title("mismatch run, typical, schematic; line: the 8 degree limit", fontsize=9)
-    axis.legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(ROOT / "doc/img/mismatch_histogram.png", dpi=80)
-    plt.close(figure)
+    label(axis, "largest adjacent-tap phase error (deg)", "samples",
+          "mismatch run, typical, schematic; line: the 8 degree limit")
+    finish(figure, "mismatch_histogram.png")
 
 
 def main():
