@@ -27,10 +27,13 @@ signoff:
 	signoff run $(SIGNOFF_CONFIG)
 
 # layouts from their scripts: build/gds/*.gds and doc/img/ringclock_core.png
+# The kit's PCell library writes its preprocessed modules into the temp folder under fixed names, so
+# two builds at once (the planted faults) collide there; each build takes a temp folder of its own.
 gds:
-	$(PYTHON) layout/ringclock_range.py
-	$(PYTHON) layout/ringclock_damp.py
-	$(PYTHON) layout/ringclock_core.py
+	tmp=$$(mktemp -d) && status=0 && \
+	for script in ringclock_range ringclock_damp ringclock_core; do \
+	  TMPDIR=$$tmp $(PYTHON) layout/$$script.py || { status=1; break; }; \
+	done; rm -rf $$tmp; exit $$status
 
 # the core's extraction with each transistor's fingers merged back into one device, for the ring benches
 extract: gds

@@ -32,90 +32,8 @@ gate-oxide voltages (range_channel_voltage and range_gate_voltage). Attempts two
 in copies of the cell's layout script outside the project, and each drawn copy was run through DRC
 and LVS.
 
-Attempt one, fewer fingers
---------------------------
-
-The stripe coupling scales with the switch width, as does its junction capacitance, while the
-branch Q falls with it. A narrower switch was tried by removing fingers from the extracted netlist
-and scaling the pa to pb coupling with them (slow corner, not a drawn layout).
-
-========  ========  =======  ========
-fingers   coff_ff   limit    q_branch
-========  ========  =======  ========
-40        184.7     130      28.6
-32        159.7     130      23.3
-28        146.6     130      20.7
-24        133.0     130      18.0
-========  ========  =======  ========
-
-No finger count meets both range_off_load (at most 130 fF) and range_branch_q (at least 20), so
-the row cannot be met by the finger count alone. The switch is kept at 40 fingers.
-
-Attempt two, wider stripe pitch
--------------------------------
-
-The switch halves were drawn by script rather than by the PCell, so that the source and drain
-stripes could sit further apart than the 0.51 um minimum pitch. Drawn at 0.51 um, the copy gives the
-same 184.7 fF as the PCell. At a wider pitch the pa to pb coupling fell only by about 15% a finger
-(16.7 fF for 32 fingers at 0.62 um, against 19.8 fF scaled from the PCell), while the drain area of
-every inner stripe grew by 29% with the diffusion between gates.
-The net gain was nil (range bench, slow, extracted).
-
-======  =======  ========  ========
-pitch   fingers  coff_ff   q_branch
-======  =======  ========  ========
-0.62    32       160.4     23.3
-0.69    30       155.6     22.0
-0.81    26       145.9     19.3
-======  =======  ========  ========
-
-The 0.69 um, 30-finger copy passed DRC and LVS and gave 151.3, 155.6 and 147.0 fF at typical, slow
-and fast, with a branch Q of 22.0 at slow, at most 0.99 V across plates and channel and at most
-1.33 V across a gate oxide. It misses the row by 26 fF and was not kept.
-
-Attempt three, stripes contacted at opposite ends
--------------------------------------------------
-
-In this copy every pa stripe carries contacts and Metal1 only over the half of the finger next to
-the a strap, and every pb stripe only over the half next to the b strap. No two Metal1 stripes of
-pa and pb then face each other, and the current crosses the uncontacted half of each stripe in the
-salicided diffusion. At 40 fingers the pa to pb coupling fell from 24.8 to 4.7 fF and the off load
-from 184.7 to 156.0 fF, with no other change (range bench, slow, extracted). The stripe pitch is
-the PCell's 0.51 um.
-
-Neither Magic's extraction nor the device model contains the resistance of the uncontacted
-diffusion, or of the contacts, so the branch Q that the bench reads is too high for this layout.
-The SG13G2 Process Specification (Rev. 1.2) gives 7.0 ohm/sq for salicided n+ GatPoly (section 2.7)
-and 17 ohm a contact on nSD-Activ (section 2.14), and lists no salicided Activ. Taking 7.0 ohm/sq
-for the diffusion, the uncontacted 2.6 um of a stripe and the missing half of its contacts add about
-5.5 ohm a stripe, which is 11 ohm in series with each finger on each side. The estimated Q below adds
-those resistors to the extracted netlist.
-
-=======  ========  =================  ================
-fingers  coff_ff   q_branch (bench)   q_branch (est.)
-=======  ========  =================  ================
-32       134.8     23.3               20.5
-30       129.3     22.0               19.4
-=======  ========  =================  ================
-
-The 32-finger copy passed DRC and LVS and gave 131.5, 134.8 and 128.1 fF at typical, slow and
-fast, with at most 1.00 V across plates and channel and at most 1.33 V across a gate oxide. Its on
-capacitance (1025 fF at slow) and the common-mode conductance that damps the in-phase modes (27.3
-mS at 23 GHz, slow) are within 2% of those of the cell as built. It misses the row by 4.8 fF at
-slow. The 30-finger version passes both rows on the bench (range bench, slow, extracted, not run
-through DRC and LVS) only because the bench does not see the stripe resistance. With that
-resistance its Q comes to about 19.4, and to about 20.2 even if the salicided diffusion were as low
-as 4 ohm/sq. Neither was kept.
-
-Switch types not drawn
-----------------------
-
-A switch split into two halves, each tying one plate to vss, has no stripe between pa and pb, but
-the two halves are in series for the differential current, so each needs about 290 um for a
-branch Q of 20. With the series switch replaced in the extracted netlist by two such devices and no
-wiring added, the off load came to 157 to 169 fF. At the slow corner with a 1.08 V gate, an
-sg13_hv_nmos needs 8.4 times the width of the sg13_lv_nmos for the same on-resistance (6.2 against
-0.74 kohm um), and an sg13_lv_nmos of 0.26 um 1.3 times. Neither was drawn.
+The attempts are recorded one a file: range-off-load-drawn-attempt-1.rst, range-off-load-drawn-attempt-2.rst and
+range-off-load-drawn-attempt-3.rst, beside this note.
 
 Summary
 -------
