@@ -76,9 +76,9 @@ def corners(folder):
             values[(record["row"], record["where"])] = float(record["value"])
     order = ("slow", "tt", "fast")
     figure, axis = plt.subplots(figsize=(6, 3.5))
-    for row, label, style in (("freq_high", "high range, extracted", "o-"), ("model_window_high", "high range, model", "s--"),
-                              ("freq_low", "low range, extracted", "o-"), ("model_window_low", "low range, model", "s--")):
-        axis.plot(order, [values[(row, corner)] for corner in order], style, label=label)
+    for row, name, style in (("freq_high", "high range, extracted", "o-"), ("model_window_high", "high range, model", "s--"),
+                             ("freq_low", "low range, extracted", "o-"), ("model_window_low", "low range, model", "s--")):
+        axis.plot(order, [values[(row, corner)] for corner in order], style, label=name)
     for low, high in ((4.0, 5.2), (2.6, 3.6)):
         axis.axhspan(low, high, color="0.9", zorder=0)
     label(axis, "", "frequency (GHz)", "frequency over corners; grey: the specification's windows")

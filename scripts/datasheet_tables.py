@@ -60,9 +60,10 @@ def main():
             limit = "at most " + number(spec["max"])
         if spec.get("stretch"):
             limit += " (stretch)"
-        where = ", ".join(sorted({where.split(" sample")[0] for where, _ in found}))
-        if any("sample" in where for where, _ in found):
-            where += f", {len(found)} mismatch samples"
+        samples = [where for where, _ in found if where.startswith("tt sample")]
+        where = ", ".join(sorted({where for where, _ in found if where not in samples}))
+        if samples:
+            where = ", ".join(filter(None, [where, f"tt, {len(samples)} mismatch samples"]))
         lines += [f"   * - {spec.get('about', name)} ({name})", f"     - {limit}", f"     - {number(min(numbers))}",
                   f"     - {number(typical[0]) if len(typical) == 1 else ''}", f"     - {number(max(numbers))}",
                   f"     - {spec.get('unit', '')}", f"     - {where}", f"     - {VIEWS.get(bench, 'unknown')}"]

@@ -24,6 +24,10 @@ def waves(bench):
     (folder / "cells.spice").write_text((source / "cells.spice").read_text())
     deck = (source / "run.sp").read_text()
     deck = re.sub(r"(?s)\.control.*?\.endc", ".control\nrun\nset filetype=ascii\nwrite waves.raw\n.endc", deck)
+
+    # the waveforms of an unchanged deck are read again rather than simulated again
+    if (folder / "waves.raw").exists() and (folder / "run.sp").exists() and (folder / "run.sp").read_text() == deck:
+        return rawfile.read(folder / "waves.raw")
     (folder / "run.sp").write_text(deck)
     environment = {"SPICE_USERINIT_DIR": str(ROOT / f"build/signoff/ringclock.sim.{bench}/spice"), "PDK": "ihp-sg13g2",
                    "PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(folder)}

@@ -86,6 +86,13 @@ typical), and the swing at ff, 85 C and 1.08 V now meets its row. The swing at s
      - 3.32 mV
      -
 
+The buffer bench was also run once at each crossing with this output stage (signoff sim, schematic,
+outside make crossings, whose record predates it): 99.8% at ss, -20 C, 1.08 V; 99.1% at ff, 85 C,
+1.08 V; 82.9% at ss, 85 C, 1.08 V; 84.3% at ss, -20 C, 1.08 V with bcs passives (67.4% there at
+85 C); and 101.1% at ff, 1.32 V, 85 C with wcs passives. In the whole ring at ss, 85 C, 1.08 V the
+high range's outputs now reach 102.0% of vdd with a phase error of 0.38 degrees (osc_high, extracted
+core), where the previous output stage gave 85.1%.
+
 These further changes were measured for the swing at ss, 85 C and 1.08 V and did not land. Each
 row names what it cost.
 

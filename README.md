@@ -44,36 +44,52 @@ LVS. The ring figures below come from `signoff run signoff/ringclock.toml` in th
 of this design (benches osc_high and osc_low at typical, slow and fast, and over 8 fixed-seed
 mismatch samples at typical). Those benches simulate the extracted core, with each transistor's
 fingers merged back into one device, together with the line model and the schematic tap buffers.
-Each figure is the worst over the corners or samples that its row names.
+Each figure is the worst over the corners or samples that its row names. The datasheet
+(`doc/datasheet.rst`) gives every row with its minimum, typical and maximum, the enable and power-up
+sequence, and the model's use.
 
 | Row of the specification | Limit | High range | Low range | Where | View |
 |---|---|---|---|---|---|
 | frequency | 4.0 to 5.2 / 2.6 to 3.6 GHz | 4.36 to 4.66 GHz | 2.99 to 3.27 GHz | three corners (typical 4.50 and 3.12) | extracted core |
 | clockwise rotation | every run | all clockwise | all clockwise | three corners and 8 mismatch samples | extracted core |
 | start-up to 90% of final amplitude | at most 20 ns | 2.36 ns | 6.78 ns | slow | extracted core |
-| adjacent-tap phase error | at most 8 degrees | 0.40 degrees | 0.28 degrees | three corners | extracted core |
-| adjacent-tap phase error over mismatch | at most 8 degrees | 3.97 degrees | 4.02 degrees | 8 samples, typical | extracted core with mismatch |
+| adjacent-tap phase error | at most 8 degrees | 0.42 degrees | 0.28 degrees | three corners | extracted core |
+| adjacent-tap phase error over mismatch | at most 8 degrees | 3.98 degrees | 3.94 degrees | 8 samples, typical | extracted core with mismatch |
 | differential tap swing | at least 600 mV pp | 1582 mV | 894 mV | slow | extracted core |
-| supply current with buffers | at most 20 mA | 18.52 mA | 17.96 mA | typical | extracted core |
-| outputs rail to rail | at least 90% of vdd | 101.4% | 104.6% | three corners | extracted core |
-| phase error (stretch) | at most 3 degrees | 3.97 degrees over mismatch, missed | 4.02 degrees over mismatch, missed | as above | extracted core |
-| phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -100 dBc/Hz | -108.2 dBc/Hz | | fast, the worst corner | schematic stage |
-| model against transistors | within 3% | not built | not built | | |
+| supply current with buffers | at most 20 mA | 18.54 mA | 17.87 mA | typical | extracted core |
+| outputs rail to rail | at least 90% of vdd | 102.3% | 102.2% | three corners | extracted core |
+| phase error (stretch) | at most 3 degrees | 3.98 degrees over mismatch, missed | 3.94 degrees over mismatch, missed | as above | extracted core |
+| phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -100 dBc/Hz | -110.5 dBc/Hz | | fast, the worst corner | schematic stage, with the bench's own swing |
+| model against transistors | within 3% | 1.18 to 2.07% | 0.35 to 0.83% | three corners | model against extracted core |
 
-Power-up with en tied high gives valid outputs 11 ns (high range) and 16.5 ns (low range) after the
+Power-up with en tied high gives valid outputs 10.5 ns (high range) and 16 ns (low range) after the
 supply reaches 1.08 V at the slow corner, with the reference current present from the start of the
 ramp, and a re-enable 5 ns after a disable restarts the line in 2.6 and 7.2 ns (powerup and reenable
 benches, extracted core). While en is low the tap buffers are switched off: the outputs are held at
-0.02% of vdd or less and the IP draws 0.40 mA at typical (disabled bench). The first pulses after
-enable are still irregular, because the buffer's self-bias restarts from 0 V: at the slow corner the
-outputs reach full height about 10 ns after en, which the enable rows hold open
+0.03% of vdd or less and the IP draws 0.40 mA at typical (disabled bench). The first pulses after
+enable are still irregular, because the buffer's self-bias restarts from 0 V: the peaks reach 91.5%
+of vdd at slow, but runts and wide lows remain, which enable_pulses and enable_valleys hold open
 (doc/notes/buffer-enable.rst, doc/img/enable_edges.png).
+
+A change of the range pin while the ring runs keeps clockwise rotation, and the eight periods that
+start 2 ns after the edge are already inside the new range's window at every corner (range_down and
+range_up benches). With iref 10% above its nominal the IP draws 19.34 mA at typical, and with it 10%
+below the low range swings 830 mV pp at slow (iref_high and iref_low benches). The real-number model
+(model/ringclock.sv) takes its parameters from block benches at each corner and agrees with the
+extracted ring within 2.07% in the high range and 0.83% in the low range; its use and limits are in
+`doc/datasheet.rst`. Over 100 mismatch samples at typical on the schematic, made before
+the buffer's output stage moved to 0.13 um, every sample ran clockwise and the worst phase error was
+7.74 and 7.87 degrees, about 2.8 of which comes from the schematic's unbalanced line trim
+(`doc/runs/mismatch.md`).
 
 The core alone (`signoff/ringclock_core.toml`) passes DRC, LVS and its line-load row, and its
 planted layout fault fails LVS. The drawn range cell and damper (`signoff/ringclock_range.toml`) pass
 DRC and LVS, and the range cell's off-state load misses its budget bar (184.7 fF at slow against
-130 fF). The block benches at the crossings of the specification's ranges are recorded in
-`doc/runs/crossings.md`, misses included.
+130 fF). The block benches, and the whole ring on the extracted core, at the crossings of the
+specification's ranges are recorded in `doc/runs/crossings.md`, misses included. That record was made
+before the tap buffer's output stage moved to 0.13 um; the buffer's own runs at the crossings since
+then, and the whole ring at ss, 85 C, 1.08 V (102.0% output swing), are in
+`doc/notes/buffer-current-drive.rst`.
 
 ![osc_low at typical](doc/img/osc_low_tt.png)
 
@@ -90,20 +106,23 @@ The open items, with their best figures, are listed in `signoff/pending`.
 ## Use
 
 The project needs ngspice 45, the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module under
-`PYTHON_EXE` for the layout scripts, Magic and Netgen, and `signoff`, the project's sign-off
+`PYTHON_EXE` for the layout scripts, Magic and Netgen, Icarus Verilog for the model, and `signoff`, the project's sign-off
 command, which is installed on the machine. Only a run whose last line reads SIGNOFF PASS is signed
 off. A run that ends SIGNOFF OPEN has failed only items listed in `signoff/pending`, which is
 printed at the end of every check.
 
 | Command | What it does |
 |---|---|
-| `make check` | the test command that CI runs: the measurement and netlist cases, the layouts and the core's extraction, `signoff run` on every configuration in `signoff/`, the open list, and a closing "N passed, N failed" line |
+| `make check` | the test command that CI runs: the measurement, netlist and model cases, the layouts and the core's extraction, `signoff run` on every configuration in `signoff/`, the open list, and a closing "N passed, N failed" line |
 | `make gds` | the layouts of the core, the range cell and the damper in `build/gds/`, from `layout/`, and the picture `doc/img/ringclock_core.png` |
 | `make extract` | `make gds`, then the core's extraction and its merged-finger netlist in `build/extracted/`, which the ring benches simulate |
 | `make sim` | osc_high at typical, printing its figures (`make sim-low` for the low range); needs `make extract` first |
-| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, written to `doc/runs/crossings.md` |
+| `make model` | the model bench at typical: block benches, the model and its testbench in Icarus, and the extracted ring |
+| `make crossings` | each block's shortest bench, and osc_high and osc_low on the extracted core, at the crossings of the specification's ranges, written to `doc/runs/crossings.md` |
+| `make mismatch` | osc_high and osc_low over 100 fixed-seed mismatch samples at typical on the schematic, written to `doc/runs/mismatch.md` and `.csv` |
 | `make sweep` | the direction sweep over 16 noise seeds at typical, written to `doc/runs/` (`sweep-slow`, `sweep-fast` at the other corners) |
 | `make plots` | the waveform plots in `doc/img/` (needs matplotlib) |
+| `make datasheet` | the datasheet's plots and its characteristics table (`doc/datasheet_tables.rst`) from the last signoff run here (needs matplotlib) |
 
 `make check` on a clean clone took 789, 804 and 828 s in the last three runs on this machine's 8 cores
 (`.ci/run` 13 min 48 s in all, 83 CPU-minutes, in the last); its sign-off run of `signoff/ringclock.toml`
@@ -112,6 +131,7 @@ used 4582 CPU-seconds, so the 30-minute aim holds on 8 cores only (about 40 minu
 
 ## Documents
 
+- `doc/datasheet.rst`: the reference manual for an integrator, with the characteristics of every row and the model's use.
 - `doc/design_review.rst`: the review of the plan, the cases found later, and the departures from the plan.
 - `doc/notes/`: one note for each design failure met, with its cause and fix.
 - `doc/runs/`: recorded runs made outside CI.
