@@ -124,10 +124,13 @@ printed at the end of every check.
 | `make plots` | the waveform plots in `doc/img/` (needs matplotlib) |
 | `make datasheet` | the datasheet's plots and its characteristics table (`doc/datasheet_tables.rst`) from the last signoff run here (needs matplotlib) |
 
-`make check` on a clean clone took 789, 804 and 828 s in the last three runs on this machine's 8 cores
-(`.ci/run` 13 min 48 s in all, 83 CPU-minutes, in the last); its sign-off run of `signoff/ringclock.toml`
-used 4582 CPU-seconds, so the 30-minute aim holds on 8 cores only (about 40 minutes are to be expected on
-2). The longest single transient, reenable_high at the slow corner on the extracted core, took 178 s on one thread.
+`make check` on a clean clone with an empty HOME took 1273 s in the last run on this machine's 8 cores
+(122 CPU-minutes, with nothing else running); its sign-off run of `signoff/ringclock.toml` took 1138 s
+and 6981 CPU-seconds, of which the planted faults took 342 s. The 30-minute aim therefore holds on 8
+cores only; about 60 minutes are to be expected on 2. The model bench costs about one osc transient a
+corner (about 170 s at slow on one thread). The longest single transient, reenable_high at the slow
+corner on the extracted core, took 178 s on one thread in an earlier run; this run did not time single
+transients.
 
 ## Documents
 
