@@ -326,3 +326,15 @@ each transistor's fingers merged into one device, because Magic's finger-by-fing
 nine times slower and reads 44 fF a node more than the same devices with ng fingers
 (doc/notes/core-line-load.rst). On the merged extraction the high range runs at 4.50 GHz and the
 low range at 3.12 GHz at typical, both near the centres of their windows, so L_d stays at 560 pH.
+
+D7, model bench. The plan started the two short transients of the extracted ring from a small
+clockwise initial condition. An initial condition on the node voltages alone is a standing wave, half
+clockwise and half counter-clockwise, and one on both ends of a line inductor sets a dc current
+through it at the operating point. The bench instead launches the wave with a current pulse pair at
+each section, one section delay after the one upstream, and runs 9 ns so that the low range has
+settled at slow before eight periods are read from 5 ns. Both ranges ran clockwise at every corner
+(lag of tap 4 behind tap 0 of 89.8 to 90.2 degrees, model bench). The model takes the core's node
+admittance to a clockwise and to a counter-clockwise wave from an AC bench of the extracted core, so
+the stage's transconductance and the passive load separate without a model of the stage; its
+frequency is 1.2 to 2.1% low in the high range because the bench sees the stage at its operating
+point only (doc/notes/model-accuracy.rst).
