@@ -101,7 +101,9 @@ scripts/plot_enable.py) from the typical decks on the extracted core, and the la
 runs of 32 at each of the typical, slow and fast corners, and the copy with the offset reversed
 gave 32 counter-clockwise runs of 32 at each corner (`doc/runs/direction_sweep_*.md`). That sweep
 ran on the schematic core before the bias changes of the drawn design and has not been run again.
-The open items, with their best figures, are listed in `signoff/pending`.
+The open items, with their best figures, are listed in `signoff/pending`. A release attempt (`signoff run --release` on each
+configuration, `doc/runs/release.md`) passed the core's configuration, left the range cell's open on
+its out-of-reach row, and failed the whole clock source on the three open rows of the tap buffer.
 
 ## Use
 
