@@ -202,11 +202,13 @@ Electrical characteristics
      - three corners
      - model against extracted
 
-The mismatch run of 100 samples at typical (schematic, ``make mismatch``, doc/runs/mismatch.md) was
-made before the tap buffer's output stage moved to 0.13 um, which raised the buffer's offset from
-3.10 to 3.32 mV sigma. It gives every sample clockwise in both ranges, and a worst phase error of
-7.74 degrees (high range) and 7.87 degrees (low range) with a standard deviation of 1.66 degrees.
-About 2.8 degrees of each sample comes from the schematic's unbalanced line trim (below).
+The mismatch run of 100 samples at typical (schematic, ``make mismatch``, doc/runs/mismatch.md) gives
+every sample clockwise in both ranges, and a worst phase error of 8.20 degrees (high range) and 8.06
+degrees (low range) with a standard deviation of 1.77 and 1.66 degrees: three samples of the high range
+and one of the low range exceed 8 degrees. About 2.9 degrees of every sample comes from the schematic's
+unbalanced line trim (below); without mismatch the schematic gives 2.89 and 2.94 degrees against 0.42
+and 0.28 degrees on the extracted core. The run was not repeated on the extracted core (about 8
+CPU-hours).
 
 Every row of the sign-off, with its minimum, typical and maximum, follows. The rows whose limit is
 missed stand in the open list (below).
@@ -333,7 +335,7 @@ earlier schematic core (doc/runs/direction_sweep_*.md).
 
 The 100-sample mismatch record runs on the schematic core, which carries no wire loads since the core
 was drawn. The line model's trim at a7 and b7 for the drawn crossover returns is then unbalanced and
-adds about 2.8 degrees to every sample's phase error, so that record overstates the phase error of
+adds about 2.9 degrees to every sample's phase error, so that record overstates the phase error of
 the drawn ring. The extracted ring's own mismatch rows use 8 samples.
 
 Supply current is a row at the typical corner only. At the crossing of fast devices, 1.32 V and
@@ -374,7 +376,9 @@ binding row of the specification.
      - 184.7 fF at slow
      - range bench, extracted cell
 
-The stretch rows on the phase error over mismatch (3 degrees) are missed at 3.98 and 3.94 degrees,
+The 100-sample mismatch run on the schematic misses the 8 degree phase row in three samples of the
+high range and one of the low range (above). The stretch rows on the phase error over mismatch (3
+degrees) are missed at 3.98 and 3.94 degrees,
 and the tap buffer misses its swing at ss with bcs passives (84.3% at -20 C, 67.4% at 85 C,
 doc/runs/crossings.md). stage_gdiff_slow and range_off_load carry three recorded attempts each
 (doc/notes/stage-gain-slow.rst, doc/notes/range-off-load-drawn.rst); the start-up and frequency rows

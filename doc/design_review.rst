@@ -41,9 +41,9 @@ Findings on the plan
        reduced by 30 fF at the taps. The offset is 3.1 mV sigma and the phase error over mismatch 3.97
        and 4.02 degrees at most on the extracted core (signoff run, 8 samples).
      - rows phase_high_mismatch and phase_low_mismatch (8 samples); buf_offset_sigma (20 samples);
-       the 100-sample run (doc/runs/mismatch.md, schematic, typical): worst 7.74 and 7.87 degrees,
-       sigma 1.66, of which about 2.8 degrees is the line's a7 and b7 trim, which the schematic core
-       does not balance
+       the 100-sample run (doc/runs/mismatch.md, schematic, typical): worst 8.20 and 8.06 degrees,
+       sigma 1.77 and 1.66, a miss in three and one samples, of which about 2.9 degrees is the line's
+       a7 and b7 trim, which the schematic core does not balance (listed in signoff/pending)
    * - O4
      - With tails switched off, nbias charges from 0 V on 100 uA at enable: 4.5 to 45 ns.
      - blocks the start rows

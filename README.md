@@ -77,10 +77,10 @@ range_up benches). With iref 10% above its nominal the IP draws 19.34 mA at typi
 below the low range swings 830 mV pp at slow (iref_high and iref_low benches). The real-number model
 (model/ringclock.sv) takes its parameters from block benches at each corner and agrees with the
 extracted ring within 2.07% in the high range and 0.83% in the low range; its use and limits are in
-`doc/datasheet.rst`. Over 100 mismatch samples at typical on the schematic, made before
-the buffer's output stage moved to 0.13 um, every sample ran clockwise and the worst phase error was
-7.74 and 7.87 degrees, about 2.8 of which comes from the schematic's unbalanced line trim
-(`doc/runs/mismatch.md`).
+`doc/datasheet.rst`. Over 100 mismatch samples at typical on the schematic every sample ran
+clockwise, and the worst phase error was 8.20 and 8.06 degrees, a miss in three and one samples. About
+2.9 degrees of every sample comes from the schematic core's unbalanced line trim, which the drawn core
+does not have (`doc/runs/mismatch.md`, listed in `signoff/pending`).
 
 The core alone (`signoff/ringclock_core.toml`) passes DRC, LVS and its line-load row, and its
 planted layout fault fails LVS. The drawn range cell and damper (`signoff/ringclock_range.toml`) pass
