@@ -20,16 +20,14 @@ FAILURE = re.compile(r"(?im)^\s*(error|fatal)\b|failed!|no such vector|simulatio
 
 # figures each deck must print, in the names the model's parameters carry
 LINE = [f"{q}_{r}_{u}" for r in ("high", "low") for q, u in (("r", "ohm"), ("l", "ph"), ("c", "ff"), ("g", "ms"))]
-CORE = ["current_high_ma", "current_low_ma", "level_high_v", "level_low_v"] + [
+CORE = ["current_high_ma", "current_low_ma", "level_high_v", "level_low_v", "iref_ua", "frequency_high_ghz",
+        "frequency_low_ghz"] + [
     f"{q}_{d}_{r}_{u}" for r in ("high", "low") for d in ("cw", "ccw") for q, u in (("g", "ms"), ("c", "ff"))]
 BUF = ["g_in_high_ms", "c_in_high_ff", "g_in_low_ms", "c_in_low_ff"]
 ENABLE = ["enable_ns"]
 RING = ["freq_ghz", "lag_deg", "swing_mvpp", "growth_per_ns"]
 TESTBENCH = ["freq_high_ghz", "freq_low_ghz", "start_high_ns", "start_low_ns", "swing_high_mvpp",
              "swing_low_mvpp", "growth_high_per_ns", "growth_low_per_ns", "checks", "failures"]
-
-# the core deck reads each range at the centre of its window
-AC_FREQUENCY_GHZ = {"high": 4.6, "low": 3.1}
 
 
 def figures(text, names, source):
@@ -67,11 +65,10 @@ def spiceinit(folder):
 def parameters(line, core, buf, enable, vdd, temp):
     """The model's parameter list, each named after the bench figure that set it."""
     values = {f"line_{k}": v for k, v in line.items()}
-    values.update({f"core_{k}": v for k, v in core.items() if not k.startswith("level")})
-    values.update({f"core_frequency_{r}_ghz": f for r, f in AC_FREQUENCY_GHZ.items()})
+    values.update({f"core_{k}": v for k, v in core.items() if not k.startswith(("level", "iref"))})
     values.update({f"buf_{k}": v for k, v in buf.items()})
     values.update({f"enable_{r}_ns": enable[r]["enable_ns"] for r in ("high", "low")})
-    values.update({"supply_v": vdd, "temperature_c": temp, "iref_bench_ua": 100.0})
+    values.update({"supply_v": vdd, "temperature_c": temp, "iref_bench_ua": core["iref_ua"]})
     body = ", \\\n  ".join(f".{k}({v:.9g})" for k, v in values.items())
     return "// written by scripts/model_bench.py from the block benches of one corner\n" \
            f"`define RINGCLOCK_PARAMETERS \\\n  {body}\n"
@@ -102,7 +99,7 @@ def main():
     ring = {}
     for name, low in (("high", 0), ("low", 1)):
         # the kick runs one section delay a node; growth is read one period after the pulse train
-        period = 1.0/(AC_FREQUENCY_GHZ[name]*1e9)
+        period = 1.0/(core[f"frequency_{name}_ghz"]*1e9)
         (folder / "range.inc").write_text(
             f".param low_level={low*vdd} delay={period/16:.4g}\n"
             f".control\nlet early_from = {0.25e-9 + period:.4g}\nlet early_to = {0.25e-9 + 2*period:.4g}\n"

@@ -94,10 +94,16 @@ let current_high_ma = -i(vdd_hcw)*1e3
 let current_low_ma = -i(vdd_lcw)*1e3
 let level_high_v = v(xhcw.join)
 let level_low_v = v(xlcw.join)
-print current_high_ma current_low_ma level_high_v level_low_v
+let iref_ua = @iref_hcw[dc]*1e6
+print current_high_ma current_low_ma level_high_v level_low_v iref_ua
 
-* mean admittance of the sixteen nodes, high range at 4.6 GHz and low range at 3.1 GHz
-ac lin 1 4.6g 4.6g
+* mean admittance of the sixteen nodes, each range at the centre of its window
+* the frequencies are control variables, because each ac run opens a plot of its own
+set high_ghz = 4.6
+set low_ghz = 3.1
+echo "frequency_high_ghz = $high_ghz"
+echo "frequency_low_ghz = $low_ghz"
+ac lin 1 {$high_ghz}g {$high_ghz}g
 let y_hcw = 0
 let y_hccw = 0
 foreach node a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7
@@ -105,12 +111,12 @@ foreach node a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7
   let y_hccw = y_hccw - i(v.xhccw.v$node)/v(xhccw.$node)/16
 end
 let g_cw_high_ms = real(y_hcw)*1e3
-let c_cw_high_ff = imag(y_hcw)/(2*pi*4.6e9)*1e15
+let c_cw_high_ff = imag(y_hcw)/(2*pi*$high_ghz*1e9)*1e15
 let g_ccw_high_ms = real(y_hccw)*1e3
-let c_ccw_high_ff = imag(y_hccw)/(2*pi*4.6e9)*1e15
+let c_ccw_high_ff = imag(y_hccw)/(2*pi*$high_ghz*1e9)*1e15
 print g_cw_high_ms c_cw_high_ff g_ccw_high_ms c_ccw_high_ff
 
-ac lin 1 3.1g 3.1g
+ac lin 1 {$low_ghz}g {$low_ghz}g
 let y_lcw = 0
 let y_lccw = 0
 foreach node a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7
@@ -118,9 +124,9 @@ foreach node a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7
   let y_lccw = y_lccw - i(v.xlccw.v$node)/v(xlccw.$node)/16
 end
 let g_cw_low_ms = real(y_lcw)*1e3
-let c_cw_low_ff = imag(y_lcw)/(2*pi*3.1e9)*1e15
+let c_cw_low_ff = imag(y_lcw)/(2*pi*$low_ghz*1e9)*1e15
 let g_ccw_low_ms = real(y_lccw)*1e3
-let c_ccw_low_ff = imag(y_lccw)/(2*pi*3.1e9)*1e15
+let c_ccw_low_ff = imag(y_lccw)/(2*pi*$low_ghz*1e9)*1e15
 print g_cw_low_ms c_cw_low_ff g_ccw_low_ms c_ccw_low_ff
 .endc
 
