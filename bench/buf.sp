@@ -1,16 +1,19 @@
-ringclock_buf input capacitance, delay, skew, swing and current
+ringclock_buf input capacitance, delay, skew, settled output levels and current
 
-.param freq=4.6g amp=0.15 rline=22 tramp=1n
-.param tstart=3n tstop='3n+8/freq'
+.param freq=4.6g amp=0.15 rline=22 tramp=1n vline=0.6
+.param tfrom=11n tto='tfrom+24/freq'
+
+* window, for the level figures
+vfrom window_from 0 {tfrom}
+vto window_to 0 {tto}
 
 * supply
 vdd vdd 0 {vdd}
 
 * tap pair through the line impedance
-* The inputs are ac-coupled, so the pair is centred on 0 V. The amplitude ramps up like the ring's
-* start, so the coupling capacitors hold no differential charge.
-bsa sa 0 v='amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
-bsb sb 0 v='-amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+* The amplitude ramps up like the ring's start, so the coupling capacitors hold no differential charge.
+bsa sa 0 v='vline+amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+bsb sb 0 v='vline-amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
 rsa sa sensea {rline}
 rsb sb senseb {rline}
 vsensea sensea ina 0
@@ -29,11 +32,12 @@ bdiff diff 0 v='v(ina)-v(inb)'
 bproduct product 0 v='1e3*i(vsensea)*1e-9*ddt(v(ina))'
 bnorm norm 0 v='(1e-9*ddt(v(ina)))^2'
 
-.tran 1p {tstop+0.2n}
+.save v(outa) v(outb) v(diff) v(product) v(norm) v(vdd) i(vdd) v(window_from) v(window_to)
+.tran 1p {tto+0.1n}
 
 * input capacitance from the current in phase with dv/dt
-.meas tran qproduct integ v(product) from={tstart} to={tstop}
-.meas tran qnorm integ v(norm) from={tstart} to={tstop}
+.meas tran qproduct integ v(product) from={tfrom} to={tto}
+.meas tran qnorm integ v(norm) from={tfrom} to={tto}
 .meas tran cin_ff param='1e3*qproduct/qnorm'
 
 * delays from the last crossings, folded into one period
@@ -46,12 +50,24 @@ bnorm norm 0 v='(1e-9*ddt(v(ina)))^2'
 .meas tran delay_ps param='dela*1e12'
 .meas tran skew_ps param='((dela-delb)-floor((dela-delb)*freq+0.5)/freq)*1e12'
 
-* swing and current
-.meas tran maxa max v(outa) from={tstart} to={tstop}
-.meas tran mina min v(outa) from={tstart} to={tstop}
-.meas tran maxb max v(outb) from={tstart} to={tstop}
-.meas tran minb min v(outb) from={tstart} to={tstop}
-.meas tran out_swing_pct param='100*min(maxa-mina, maxb-minb)/vdd'
-.meas tran isupply avg i(vdd) from={tstart} to={tstop}
+* current
+.meas tran isupply avg i(vdd) from={tfrom} to={tto}
 .meas tran idd_ma param='-1e3*isupply'
+
+.control
+run
+let tfrom = v(window_from)[0]
+let tto = v(window_to)[0]
+meas tran vsup avg v(vdd) from=$&tfrom to=$&tto
+set outputs = ( outa outb )
+.endc
+.include levels.inc
+.control
+if levels_failed
+  echo error: buf: output levels not measured
+else
+  print high_min_pct low_max_pct out_swing_pct time_err_pct
+end
+quit
+.endc
 .end

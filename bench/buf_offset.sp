@@ -1,14 +1,14 @@
 ringclock_buf input offset from the skew between outa and outb
 
-.param freq=4.6g amp=0.15 rline=22 tramp=1n
-.param tstart=3n tstop='3n+8/freq'
+.param freq=4.6g amp=0.15 rline=22 tramp=1n vline=0.6
+.param tstop='11n+8/freq'
 
 * supply
 vdd vdd 0 {vdd}
 
-* tap pair through the line impedance, centred on 0 V because the inputs are ac-coupled
-bsa sa 0 v='amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
-bsb sb 0 v='-amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+* tap pair through the line impedance
+bsa sa 0 v='vline+amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
+bsb sb 0 v='vline-amp*min(time/tramp, 1)*sin(2*pi*freq*time)'
 rsa sa ina {rline}
 rsb sb inb {rline}
 
@@ -23,9 +23,11 @@ clb outb 0 50f
 * probe
 bdiff diff 0 v='v(ina)-v(inb)'
 
-.tran 1p {tstop+0.2n}
+.save v(outa) v(outb) v(diff)
+.tran 1p {tstop}
 
 * an offset moves the rising and falling decisions apart by twice offset over slope
+* The last crossings fall 10 ns after the input reaches its amplitude, once every self-bias has settled.
 .meas tran tina when v(diff)=0 rise=last
 .meas tran tinb when v(diff)=0 fall=last
 .meas tran touta when v(outa)='vdd/2' rise=last

@@ -39,43 +39,14 @@ meas tran hi270 max v(ck270) from=14n to=19n
 compose levels values $&hi0 $&hi90 $&hi180 $&hi270
 let out_off_pct = 100*vecmax(levels)/vsup
 
-* first output edge after en, then over the first 20 pulses of ck0 the largest error of a high or
-* low time against half a period, the lowest peak and the highest valley
-let vth = vsup/2
-meas tran ten when v(en)=$&vth rise=1
-meas tran tfirst when v(ck0)=$&vth rise=1 td=20n
-let first_edge_ns = 1e9*(tfirst - ten)
-meas tran tperiod trig v(ck0) val=$&vth rise=5 td=30n targ v(ck0) val=$&vth rise=6 td=30n
-let werr = 0
-let peakmin = vsup
-let valleymax = 0
-let k = 1
-while k le 20
-  meas tran tup when v(ck0)=$&vth rise=$&k td=20n
-  meas tran tdown when v(ck0)=$&vth fall=1 td=$&tup
-  meas tran peak max v(ck0) from=$&tup to=$&tdown
-  let width = abs(tdown - tup - tperiod/2)
-  if width gt werr
-    let werr = width
-  end
-  if peak lt peakmin
-    let peakmin = peak
-  end
-  meas tran tnext when v(ck0)=$&vth rise=1 td=$&tdown
-  meas tran valley min v(ck0) from=$&tdown to=$&tnext
-  if valley gt valleymax
-    let valleymax = valley
-  end
-  let gap = abs(tnext - tdown - tperiod/2)
-  if gap gt werr
-    let werr = gap
-  end
-  let k = k + 1
-end
-let width_err_pct = 100*werr/tperiod
-let min_peak_pct = 100*peakmin/vsup
-let max_valley_pct = 100*valleymax/vsup
+print idd_off_ma out_off_pct
 
-print idd_off_ma out_off_pct first_edge_ns width_err_pct min_peak_pct max_valley_pct
+* first pulses after en on all four outputs, without a ready pin
+let tfrom = 19n
+let tto = 40n
+set enable = en
+set ready = none
+set event = enable
 .endc
+.include release.inc
 .end

@@ -6,31 +6,43 @@ let tstop = time[length(time)-1]
 let vfinal = v(vdd)[length(time)-1]
 let vramp = vfinal - 1m
 meas tran tsupply when v(vdd)=$&vramp rise=1
-let high = 0.9*vfinal
-let low = 0.1*vfinal
+let tfrom = tsupply
+let tto = tstop
+meas tran vsup avg v(vdd) from=$&tfrom to=$&tto
+.endc
+.include outputs.inc
+.control
 
-* half-ns windows: valid once every output reaches both rails in every later window
-let window = 0.5e-9
-let t1 = tsupply
-let tvalid = tsupply
-let invalid_at_end = 0
-while t1 lt tstop - window
-  let t2 = t1 + window
-  let invalid_at_end = 0
-  foreach out ck0 ck90 ck180 ck270
-    meas tran top max v($out) from=$&t1 to=$&t2
-    meas tran bottom min v($out) from=$&t1 to=$&t2
-    if (top lt high) or (bottom gt low)
-      let invalid_at_end = 1
+* valid from the end of the last cycle that misses a level, a time or the order
+* A high must reach 90% of vsup and a low 10%, each time must be within 10% of a period of half a
+* period, and every ck0 cycle must pass the phase order. Before the last output starts to toggle
+* the outputs are not valid either.
+if levels_failed eq 0
+  let missed = (pulse_high and (pulse_level lt 0.9*vsup)) or (not pulse_high and (pulse_level gt 0.1*vsup)) or (pulse_error gt 0.1*period)
+  let tvalid = vecmax(missed*pulse_end)
+  let tvalid_order = vecmax((1 - order_pass)*order_end)
+  if tvalid_order gt tvalid
+    let tvalid = tvalid_order
+  end
+  let tlast = tto
+  foreach out $outputs
+    let edges = edge_time_$out
+    if edges[0] gt tvalid
+      let tvalid = edges[0]
+    end
+    if edges[length(edges) - 1] lt tlast
+      let tlast = edges[length(edges) - 1]
     end
   end
-  if invalid_at_end
-    let tvalid = t2
+
+  * still valid over the last period of every output
+  let valid_at_end = tvalid le tlast - period
+  if valid_at_end
+    let powerup_ns = 1e9*(tvalid - tsupply)
+  else
+    let powerup_ns = 1e9*(tstop - tsupply)
   end
-  let t1 = t2
 end
-let powerup_ns = 1e9*(tvalid - tsupply)
-let valid_at_end = 1 - invalid_at_end
 
 * tap differential to 90% of its final amplitude
 let tap0 = v(xdut.a0) - v(xdut.b0)

@@ -21,7 +21,6 @@ cl270 ck270 0 50f
 .include line_noise.inc
 
 .save v(ck0) v(ck90) v(ck180) v(ck270) v(xdut.a0) v(xdut.b0) v(xdut.a4) v(xdut.b4) v(en) v(low) v(vdd) i(vdd)
-.tran 2p 26n
-.include clock_figures.inc
+.tran 2p 17.5n
 .include range_change.inc
 .end

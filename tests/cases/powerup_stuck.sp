@@ -1,5 +1,5 @@
-power-up figures, stuck
+power-up figures, every high of ck180 at 75% of the supply
 .include powerup_sources.inc
-.param level180=0.6
+.param level180=0.9
 .include ../../bench/powerup.inc
 .end

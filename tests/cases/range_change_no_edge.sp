@@ -1,6 +1,5 @@
 range change figure, low never moves
 .include clock_sources.inc
 vlow low 0 0
-.include ../../bench/clock_figures.inc
 .include ../../bench/range_change.inc
 .end

@@ -1,0 +1,13 @@
+release figures, the variable event is not enable or disable
+.include release_sources.inc
+.control
+run
+meas tran vsup avg v(vdd) from=12n to=17n
+let tfrom = 12n
+let tto = 17n
+set enable = en
+set ready = ready
+set event = stop
+.endc
+.include ../../bench/release.inc
+.end

@@ -1,0 +1,14 @@
+release figures, the 21st high of ck0 after the last release at 70%
+.include release_sources.inc
+.param cut=0.3 cutfrom=10.24n cutto=10.40n
+.control
+run
+meas tran vsup avg v(vdd) from=1n to=12n
+let tfrom = 1n
+let tto = 12n
+set enable = en
+set ready = ready
+set event = enable
+.endc
+.include ../../bench/release.inc
+.end

@@ -1,0 +1,14 @@
+release figures, ck90 released a period late
+.include release_sources.inc
+.param on90='first+per*lag90+200p'
+.control
+run
+meas tran vsup avg v(vdd) from=1n to=12n
+let tfrom = 1n
+let tto = 12n
+set enable = en
+set ready = ready
+set event = enable
+.endc
+.include ../../bench/release.inc
+.end
