@@ -106,28 +106,33 @@ The reference diode stays biased while en is low, so the stages reach 95% of the
 after en rises at slow (bias bench, schematic, the CI run). The line then grows from noise to 90% of
 its final amplitude within 2.36 ns in the high range and 6.78 ns in the low range at slow
 (start_high and start_low rows, extracted, the CI run). Clean output pulses take longer, because
-each tap buffer restarts from 0 V when it is enabled. The first peaks reach 91.5% of vdd at slow,
-but over the first 20 pulses of ck0 a high or low time differs from half a period by up to 9 periods
-at slow, and the lows reach up to 39.5% of vdd at typical (disabled bench, extracted, the CI run;
-rows enable_pulses and enable_valleys, open). A receiver should ignore its clock for 20 ns after en
-rises.
+each tap buffer restarts from 0 V when it is enabled, and all four outputs rise together at first.
+Every output is judged cycle by cycle over the middle half of each high and low: from the last
+output's first rising edge to its 20th pulse, the lowest high is 78.4% of vdd at slow, the highest low
+is 49.2% at slow, and a high or low time differs from half a period by up to 8.3 periods at slow
+(disabled bench, extracted, the CI run; rows enable_pulses, enable_peaks and enable_valleys, open).
+A receiver should ignore its clock for 20 ns after en rises. A release of each output at its own low
+phase in phase order, with a ready pin, is not built yet.
 
 While en is low the tap buffers are switched off at their supply and each output is held at 0 V by
 its own nmos: the outputs stay below 0.04% of vdd and the IP draws 0.40 mA at typical (disabled
 bench, extracted, the CI run). A re-enable 5 ns after a disable restarts the line in 2.6 ns (high
 range) and 7.2 ns (low range) at slow (reenable benches, extracted, the CI run).
 
-With en tied high, the outputs are valid 10.5 ns (high range) and 16 ns (low range) after the supply
-reaches 1.08 V at slow (powerup benches, extracted, the CI run), provided iref is present when the
-supply settles. If iref itself starts with the supply, the tail-gate line takes about 39 ns to settle
+With en tied high, the outputs are valid 17.5 ns (high range) and 16.7 ns (low range) after the
+supply reaches 1.08 V at slow (powerup benches, extracted, the CI run), provided iref is present when
+the supply settles. Valid means that from then on every cycle of every output reaches 90% of vdd high
+and 10% low, each high and low time lies within 10% of a period of half a period, and the phases come
+in order. If iref itself starts with the supply, the tail-gate line takes about 39 ns to settle
 (schematic, doc/notes/power-up-bias.rst): hold en low until iref has settled, or supply iref first.
 
-The range pin may change while the ring runs. Two nanoseconds after low changes, the frequency is
-already in the new range's window, rotation stays clockwise and the phase error stays within its
-row (range_down and range_up benches, extracted, the CI run). Over the three corners, the eight
-periods that start 2 ns after the edge run at 2.96 to 3.27 GHz after a change to the low range and
-at 4.35 to 4.62 GHz after a change to the high range, and the phase error after the change is at
-most 0.56 degrees.
+The range pin may change while the ring runs. Over the eight periods that start 2 ns after low
+changes, the frequency is already in the new range's window, rotation stays clockwise, the phases
+come in order in every cycle, and the phase error stays within its row (range_down and range_up
+benches, extracted, the CI run). Over the three corners those periods run at 2.96 to 3.27 GHz after
+a change to the low range and at 4.35 to 4.62 GHz after a change to the high range, and the phase
+error over them is at most 1.69 degrees after a change to the low range and 3.94 degrees after a
+change to the high range, both at slow.
 
 Electrical characteristics
 --------------------------
@@ -183,10 +188,10 @@ Electrical characteristics
      - 17.87 mA
      - typical
      - extracted
-   * - Output swing
+   * - Output swing, lowest high less highest low of every cycle
      - at least 90% of vdd
-     - 102.3%
-     - 102.2%
+     - 85.4% at slow, missed (94.2% at typical)
+     - 95.5% at slow (97.7% at typical)
      - three corners
      - extracted
    * - Phase noise at 1 MHz (Leeson estimate)

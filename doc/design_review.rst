@@ -286,6 +286,113 @@ Cases from the review of the design as built
        the taps for the buffers: 0.09 degrees at typical (doc/notes/core-line-load.rst).
      - core_ac bench (excess at a7 and b7); rows phase_high and phase_low on the extracted core
 
+Cases from the review after the drawn core and the model
+-----------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - R9
+     - The buffer benches read a window from 3 to 4.7 ns, while the chain's self-bias was still
+       settling, so the maximum and minimum came from different cycles. Settled, the buffer at slow
+       with its 0.6 V pp input swung from 0.148 to 0.929 V every cycle.
+     - blocks buf_swing_slow
+     - Fixed in the benches, open in the circuit. The buf and buf_offset windows start 10 ns after
+       the input reaches its amplitude and the buf bench judges every cycle's levels with the output
+       checker (R10). At 4.6 GHz the buffer gives 89.9% at tt, 51.7% at slow and 83.4% at ff, 85 C,
+       1.08 V, and meets every corner at 3.1 GHz (buf, schematic). A rebuilt buffer with its bias
+       mirrored from iref, a gated output stage and a held operating point reached 64.8% at slow and
+       raised the offset to 6.55 mV; it is kept outside the design (doc/notes/buffer-release.rst).
+     - rows buf_swing, buf_swing_slow and buf_swing_fast_low at 4.6 and 3.1 GHz (open), buf_offset_sigma
+   * - R10
+     - The output figures were peak-to-peak, so overshoot could hide highs and lows that never
+       reached their levels, and the power-up and enable checks saw neither duty nor order.
+     - margin
+     - One checker (bench/levels.inc, bench/outputs.inc, bench/release.inc) judges every complete
+       high and low of the four outputs over the middle half of its time, each time against half a
+       period, and the phase order in every ck0 cycle; out_swing_pct is the lowest high less the
+       highest low. Its first reading moved clock_high at slow from 109.4% to 85.4% and enable_peaks
+       at slow from 91.5% to 78.4% (doc/notes/output-checker-first-reading.rst); both rows are open.
+     - 66 measurement cases in tests/cases (overshoot, runt, late phase, swapped pair, in-phase
+       outputs, duty, missing input); rows order_high, order_low and the clock and enable rows
+   * - R11
+     - The 100-sample mismatch record runs on a schematic that the drawn core no longer matches.
+     - blocks the phase mismatch rows as far as the evidence goes
+     - Open, with the folded core.
+     - mismatch:schematic_100 (open)
+   * - R12
+     - Stage 0 senses a7 and b7 through two long returns whose inductance no view models.
+     - margin
+     - Open, with the folded core.
+     -
+   * - R13
+     - The range-change rows read rotation and lags 10 to 14 ns after the edge.
+     - cosmetic
+     - The range benches read the lags, the phase error and the phase order over the same eight
+       periods from 2 ns after the edge as the frequency, and run to 17.5 ns instead of 26 ns.
+     - rows range_down_cw, range_down_phase, range_down_order and the range_up rows; case
+       range_change_swapped_early
+   * - R14
+     - After enable all four outputs rise together and give runts and wide lows for up to 10 ns.
+     - blocks a real use and a release
+     - Open. A first cut of the phase-ordered release (three transistor-level latches an output, a
+       counter of clean cycles, an en filter and a ready pin) met the low range at tt and fast on its
+       block bench, but its latches took 115 ps from clock to gate at tt against a 109 ps half period
+       in the high range, and its 4.6 GHz counter missed edges. It is kept outside the design with
+       the rebuilt buffer of R9.
+     - rows enable_pulses, enable_peaks and enable_valleys (open); ringclock_release (pending)
+
+Cases from the review of the planned changes
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - P1
+     - The kit's standard-cell latches are too slow for a release at 4.6 GHz.
+     - blocks the enable rows
+     - Confirmed on transistor-level latches too: in this kit an inverter of 1 and 2 um at a fanout
+       of four takes 75 to 80 ps at tt and 89 to 124 ps at slow (release block bench, schematic).
+       The release must be clocked from an earlier stage of the chain, or its last latch and the
+       gate's driver made faster with lighter clock loads. Open.
+     - ringclock_release (pending)
+   * - P2
+     - A count of cycles does not wait for the chain, which restarts from 0 V.
+     - blocks enable_pulses at slow
+     - Open. The rebuilt buffer held its nodes within 31 mV of their running levels while disabled,
+       but the steps of its cut rails at run still kicked the coupled gates, and its third stage
+       needed about 3 ns to recover (buf_hold, schematic).
+     - ringclock_release (pending)
+   * - P3
+     - A switching gate after the chain costs offset and current.
+     - margin on the phase mismatch rows and idd_iref_high
+     - Open. The gate as a series pmos in the output stage adds no switching stage, but its weaker
+       pull-up cost 3 to 4% of the high level in the ring at tt.
+     - buf_offset_sigma, idd_iref_high
+   * - P4
+     - The core's rails drop 150 to 210 mV at the far slices in silicon.
+     - blocks real use
+     - Open, with the folded core.
+     -
+   * - P5
+     - A disable that acts at once truncates two pulses and drops ready with them.
+     - real use
+     - Open, with the release. The measurement for an ordered stop (ready first, last pulses,
+       stop order, outputs held while ready is high) is in bench/release.inc with its cases.
+     - cases disable_* in tests/cases
+
 Departures from the plan
 ------------------------
 

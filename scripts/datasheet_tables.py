@@ -17,7 +17,8 @@ VIEWS = {
     "powerup_high": "extracted", "powerup_low": "extracted", "disabled": "extracted", "modes_high": "extracted",
     "modes_low": "extracted", "model": "model against extracted", "noise": "schematic (estimate)", "gm": "schematic",
     "gm_drive": "schematic", "stage_op": "schematic", "bias": "schematic", "buf": "schematic",
-    "buf_offset": "schematic", "iref_high": "extracted", "iref_low": "extracted",
+    "buf_offset": "schematic", "iref_high": "extracted", "iref_low": "extracted", "range_down": "extracted",
+    "range_up": "extracted",
 }
 
 

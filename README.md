@@ -57,23 +57,32 @@ sequence, and the model's use.
 | adjacent-tap phase error over mismatch | at most 8 degrees | 3.98 degrees | 3.94 degrees | 8 samples, typical | extracted core with mismatch |
 | differential tap swing | at least 600 mV pp | 1582 mV | 894 mV | slow | extracted core |
 | supply current with buffers | at most 20 mA | 18.54 mA | 17.87 mA | typical | extracted core |
-| outputs rail to rail | at least 90% of vdd | 102.3% | 102.2% | three corners | extracted core |
+| outputs, lowest high less highest low of every cycle | at least 90% of vdd | 85.4% at slow, missed (94.2% typical) | 95.5% at slow (97.7% typical) | three corners | extracted core |
 | phase error (stretch) | at most 3 degrees | 3.98 degrees over mismatch, missed | 3.94 degrees over mismatch, missed | as above | extracted core |
 | phase noise at 1 MHz (stretch, Leeson estimate from .noise) | at most -100 dBc/Hz | -110.5 dBc/Hz | | fast, the worst corner | schematic stage, with the bench's own swing |
 | model against transistors | within 3% | 1.18 to 2.07% | 0.35 to 0.83% | three corners | model against extracted core |
 
-Power-up with en tied high gives valid outputs 10.5 ns (high range) and 16 ns (low range) after the
+Every output figure is read cycle by cycle: a high's level is the lowest voltage over the middle half
+of its high time, a low's the highest over the middle half of its low time, each time is held against
+half a period, and the four phases must rise in order in every cycle of ck0 (bench/levels.inc and
+bench/outputs.inc, with known-answer cases in tests/cases). Read this way, the high range at slow
+reaches only 91.8% high and 6.5% low, so the outputs' clock_high row is open there
+(doc/notes/output-checker-first-reading.rst); the peak-to-peak figure with the overshoot was 109.4%.
+
+Power-up with en tied high gives valid outputs 17.5 ns (high range) and 16.7 ns (low range) after the
 supply reaches 1.08 V at the slow corner, with the reference current present from the start of the
 ramp, and a re-enable 5 ns after a disable restarts the line in 2.6 and 7.2 ns (powerup and reenable
 benches, extracted core). While en is low the tap buffers are switched off: the outputs are held at
 0.03% of vdd or less and the IP draws 0.40 mA at typical (disabled bench). The first pulses after
-enable are still irregular, because the buffer's self-bias restarts from 0 V: the peaks reach 91.5%
-of vdd at slow, but runts and wide lows remain, which enable_pulses and enable_valleys hold open
-(doc/notes/buffer-enable.rst, doc/img/enable_edges.png).
+enable are irregular, because all four outputs rise together and the buffer's self-bias restarts from
+0 V: over every output's first 20 pulses the lowest high is 78.4% of vdd and the highest low 49.2% at
+slow, which enable_pulses, enable_peaks and enable_valleys hold open (doc/img/enable_edges.png). The
+release of each output at its own low phase in phase order, with a ready pin, is not built yet.
 
-A change of the range pin while the ring runs keeps clockwise rotation, and the eight periods that
-start 2 ns after the edge are already inside the new range's window at every corner (range_down and
-range_up benches). With iref 10% above its nominal the IP draws 19.34 mA at typical, and with it 10%
+A change of the range pin while the ring runs keeps clockwise rotation, and over the eight periods
+that start 2 ns after the edge the frequency is inside the new range's window, the phases come in
+order in every cycle and the phase error is at most 3.94 degrees (high range at slow) at every corner
+(range_down and range_up benches). With iref 10% above its nominal the IP draws 19.34 mA at typical, and with it 10%
 below the low range swings 830 mV pp at slow (iref_high and iref_low benches). The real-number model
 (model/ringclock.sv) takes its parameters from block benches at each corner and agrees with the
 extracted ring within 2.07% in the high range and 0.83% in the low range; its use and limits are in
@@ -88,7 +97,7 @@ DRC and LVS, and the range cell's off-state load misses its budget bar (184.7 fF
 130 fF). The block benches, and the whole ring on the extracted core, at the crossings of the
 specification's ranges are recorded in `doc/runs/crossings.md`, misses included. That record was made
 before the tap buffer's output stage moved to 0.13 um; the buffer's own runs at the crossings since
-then, and the whole ring at ss, 85 C, 1.08 V (102.0% output swing), are in
+then, and the whole ring at ss, 85 C, 1.08 V (102.0% output swing, peak-to-peak before the per-cycle reading), are in
 `doc/notes/buffer-current-drive.rst`.
 
 ![osc_low at typical](doc/img/osc_low_tt.png)
