@@ -308,7 +308,7 @@ Cases from the review after the drawn core and the model
        checker (R10). At 4.6 GHz the buffer gives 89.9% at tt, 51.7% at slow and 83.4% at ff, 85 C,
        1.08 V, and meets every corner at 3.1 GHz (buf, schematic). A rebuilt buffer with its bias
        mirrored from iref, a gated output stage and a held operating point reached 64.8% at slow and
-       raised the offset to 6.55 mV; it is kept outside the design (doc/notes/buffer-release.rst).
+       raised the offset to 6.55 mV; it is kept outside the design, with its notes, on the branch wip-clean-outputs.
      - rows buf_swing, buf_swing_slow and buf_swing_fast_low at 4.6 and 3.1 GHz (open), buf_offset_sigma
    * - R10
      - The output figures were peak-to-peak, so overshoot could hide highs and lows that never
@@ -379,7 +379,9 @@ Cases from the review of the planned changes
      - A switching gate after the chain costs offset and current.
      - margin on the phase mismatch rows and idd_iref_high
      - Open. The gate as a series pmos in the output stage adds no switching stage, but its weaker
-       pull-up cost 3 to 4% of the high level in the ring at tt.
+       pull-up cost 3 to 4% of the high level in the ring at tt, and its driver needs 150 to 220 ps
+       from a 10 fF input. The offset row's 20-sample sigma moves with the draw: 3.29 mV in the CI
+       run, 4.23 mV for the same cell on a bench that draws other values (doc/notes/clock-high-slow.rst).
      - buf_offset_sigma, idd_iref_high
    * - P4
      - The core's rails drop 150 to 210 mV at the far slices in silicon.

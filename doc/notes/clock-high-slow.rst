@@ -27,10 +27,14 @@ kept:
      - 93.0%, 6.6%
      - 86.4%
      - buf_offset_sigma 4.41 mV over 20 samples (4.51 mV with the mirror placed before the stages),
-       against 3.29 mV with the rhigh in the CI run
+       against 3.29 mV with the rhigh in the CI run; see below
 
 The mirror also raised the buffer bench at slow and 4.6 GHz from 51.7% to 60.4% and at typical from
-89.9% to 90.3% (buf, schematic), as the slow corner then carries the typical current. It was left
-out because it breaks the offset row, and the cause of that rise was not found. A larger output stage
-alone does not close the gap, because the limit is the third stage's swing into the coupling
-capacitor and the output gates.
+89.9% to 90.3% (buf, schematic), as the slow corner then carries the typical current. Its offset run
+is not a fair comparison: the bench for it also placed the reference diode ahead of the buffer, and
+the kit draws each instance's mismatch in netlist order, so every device of the buffer drew other
+values. On such a bench the unchanged cell gave 4.23 mV over 20 samples against 3.29 mV in the CI run,
+so a 20-sample sigma moves by about a quarter with the draw, and the offset row's margin is smaller
+than the CI figure shows. The mirror was left out for now, because no run on the same draws was made.
+A larger output stage alone does not close the gap, because the limit is the third stage's swing into
+the coupling capacitor and the output gates.
