@@ -308,7 +308,7 @@ Cases from the review after the drawn core and the model
        checker (R10). At 4.6 GHz the buffer gives 89.9% at tt, 51.7% at slow and 83.4% at ff, 85 C,
        1.08 V, and meets every corner at 3.1 GHz (buf, schematic). A rebuilt buffer with its bias
        mirrored from iref, a gated output stage and a held operating point reached 64.8% at slow and
-       raised the offset to 6.55 mV; it is kept outside the design, with its notes, on the branch wip-clean-outputs.
+       raised the offset to 6.55 mV; it is kept outside the design, with its notes, on the branch wip-clean-outputs (doc/notes/release-first-cut.rst).
      - rows buf_swing, buf_swing_slow and buf_swing_fast_low at 4.6 and 3.1 GHz (open), buf_offset_sigma
    * - R10
      - The output figures were peak-to-peak, so overshoot could hide highs and lows that never
@@ -345,7 +345,7 @@ Cases from the review after the drawn core and the model
        counter of clean cycles, an en filter and a ready pin) met the low range at tt and fast on its
        block bench, but its latches took 115 ps from clock to gate at tt against a 109 ps half period
        in the high range, and its 4.6 GHz counter missed edges. It is kept outside the design with
-       the rebuilt buffer of R9.
+       the rebuilt buffer of R9 (doc/notes/release-first-cut.rst).
      - rows enable_pulses, enable_peaks and enable_valleys (open); ringclock_release (pending)
 
 Cases from the review of the planned changes
