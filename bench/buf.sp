@@ -3,10 +3,6 @@ ringclock_buf input capacitance, delay, skew, settled output levels and current
 .param freq=4.6g amp=0.15 rline=22 tramp=1n vline=0.6
 .param tfrom=11n tto='tfrom+24/freq'
 
-* window, for the level figures
-vfrom window_from 0 {tfrom}
-vto window_to 0 {tto}
-
 * supply
 vdd vdd 0 {vdd}
 
@@ -32,7 +28,9 @@ bdiff diff 0 v='v(ina)-v(inb)'
 bproduct product 0 v='1e3*i(vsensea)*1e-9*ddt(v(ina))'
 bnorm norm 0 v='(1e-9*ddt(v(ina)))^2'
 
-.save v(outa) v(outb) v(diff) v(product) v(norm) v(vdd) i(vdd) v(window_from) v(window_to)
+.save v(outa) v(outb) v(diff) v(product) v(norm) v(vdd) i(vdd)
+.csparam tfrom={tfrom}
+.csparam tto={tto}
 .tran 1p {tto+0.1n}
 
 * input capacitance from the current in phase with dv/dt
@@ -56,8 +54,6 @@ bnorm norm 0 v='(1e-9*ddt(v(ina)))^2'
 
 .control
 run
-let tfrom = v(window_from)[0]
-let tto = v(window_to)[0]
 meas tran vsup avg v(vdd) from=$&tfrom to=$&tto
 set outputs = ( outa outb )
 .endc
@@ -68,6 +64,8 @@ if levels_failed
 else
   print high_min_pct low_max_pct out_swing_pct time_err_pct
 end
+
+* Batch mode would otherwise run the deck's analysis again and fail its .meas lines on the second pass.
 quit
 .endc
 .end
