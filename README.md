@@ -66,7 +66,8 @@ Every output figure is read cycle by cycle: a high's level is the lowest voltage
 of its high time, a low's the highest over the middle half of its low time, each time is held against
 half a period, and the four phases must rise in order in every cycle of ck0 (bench/levels.inc and
 bench/outputs.inc, with known-answer cases in tests/cases). Read this way, the high range at slow
-reaches only 91.8% high and 6.5% low, so the outputs' clock_high row is open there
+reaches only 91.8% high and 6.5% low (osc_high, extracted core, the CI run), so the outputs' clock_high
+row is open there
 (doc/notes/output-checker-first-reading.rst); the peak-to-peak figure with the overshoot was 109.4%.
 
 Power-up with en tied high gives valid outputs 17.5 ns (high range) and 16.7 ns (low range) after the
@@ -82,7 +83,7 @@ release of each output at its own low phase in phase order, with a ready pin, is
 A change of the range pin while the ring runs keeps clockwise rotation, and over the eight periods
 that start 2 ns after the edge the frequency is inside the new range's window, the phases come in
 order in every cycle and the phase error is at most 3.94 degrees (high range at slow) at every corner
-(range_down and range_up benches). With iref 10% above its nominal the IP draws 19.34 mA at typical, and with it 10%
+(range_down and range_up benches, extracted core). With iref 10% above its nominal the IP draws 19.34 mA at typical, and with it 10%
 below the low range swings 830 mV pp at slow (iref_high and iref_low benches). The real-number model
 (model/ringclock.sv) takes its parameters from block benches at each corner and agrees with the
 extracted ring within 2.07% in the high range and 0.83% in the low range; its use and limits are in
