@@ -8,12 +8,14 @@ selects a high range near 4.5 GHz or a low range near 3.1 GHz.
 A differential Mobius line of eight lumped sections carries one wave round the ring in half a
 period, so each section carries 22.5 degrees. Every section has a cross-coupled inverter pair whose
 gates sense the section upstream of the node that its drains drive (the offset-CCIP technique,
-applied in every section), so only the clockwise wave gains. Each section also carries a pair of
-cap_cmim capacitors behind an nmos switch for the range, and a damper that takes the energy out of
-the ring's in-phase modes. A mirror sets every stage's current from the reference current iref.
-Two tap buffers turn the line at sections 0 and 4 into CMOS clocks. The gain stages, range cells,
-dampers and bias form the drawn core; the line is an RLGC model with a Q of 8 at 4.5 GHz, and the
-tap buffers are schematics.
+applied in every section), so the clockwise wave grows fastest and sets the direction at start-up.
+The counter-clockwise wave has gain too. A counter-clockwise wave that a disturbance has brought to
+full swing runs on, at a lower frequency and with the phases reversed, until en is cycled. Each
+section also carries a pair of cap_cmim capacitors behind an nmos switch for the range, and a damper
+that takes the energy out of the ring's in-phase modes. A mirror sets every stage's current from the
+reference current iref. Two tap buffers turn the line at sections 0 and 4 into CMOS clocks. The gain
+stages, range cells, dampers and bias form the drawn core; the line is an RLGC model with a Q of 8
+at 4.5 GHz, and the tap buffers are schematics.
 
 .. code-block:: text
 
@@ -46,7 +48,9 @@ Pins
      - 1.08 to 1.32 V
    * - en
      - input
-     - 1 runs the ring; 0 stops it, switches the tap buffers off and holds the outputs low
+     - 1 runs the ring; 0 stops it and switches the tap buffers off. When en falls while the ring
+       runs, the outputs toggle briefly, then rise together part-way toward vdd and can cross vdd/2,
+       and only then settle low
    * - low
      - input
      - range select: 0 high range, 1 low range; may change while the ring runs
@@ -105,26 +109,44 @@ Enable, disable and power-up
 The reference diode stays biased while en is low, so the stages reach 95% of their current 0.30 ns
 after en rises at slow (bias bench, schematic, the CI run). The line then grows from noise to 90% of
 its final amplitude within 2.36 ns in the high range and 6.78 ns in the low range at slow
-(start_high and start_low rows, extracted, the CI run). Clean output pulses take longer, because
-each tap buffer restarts from 0 V when it is enabled, and all four outputs rise together at first.
-Every output is judged cycle by cycle over the middle half of each high and low: from the last
-output's first rising edge to its 20th pulse, the lowest high is 78.4% of vdd at slow, the highest low
-is 49.2% at slow, and a high or low time differs from half a period by up to 8.3 periods at slow
-(disabled bench, extracted, the CI run; rows enable_pulses, enable_peaks and enable_valleys, open).
-A receiver should ignore its clock for 20 ns after en rises. A release of each output at its own low
-phase in phase order, with a ready pin, is not built yet.
+(start_high and start_low rows, extracted, the CI run).
+
+Devices are silent in an ngspice transient, so every start-up, re-enable, en edge and power-up
+figure in this manual comes from benches that inject a gaussian current on each of the 16 line nodes
+in place of the gain stages' noise (bench/line_noise.inc). It takes a new value every 5 ps with a
+standard deviation of 5.3 uA, the noise bench's figure at typical for that step. A transient without
+that source starts from the kick of the en edge or the supply ramp alone, which is far smaller, and
+the ring then starts later than these figures say.
+
+Clean output pulses take longer, because each tap buffer restarts from 0 V when it is enabled, and
+all four outputs rise together at first. Every output is judged cycle by cycle over the middle half
+of each high and low: from the last output's first rising edge to its 20th pulse, the lowest high is
+78.4% of vdd at slow, the highest low is 49.2% at slow, and a high or low time differs from half a
+period by up to 8.3 periods at slow (disabled bench, extracted, the CI run; rows enable_pulses,
+enable_peaks and enable_valleys, open). A receiver should ignore its clock for 20 ns after en rises.
+A release of each output at its own low phase in phase order, with a ready pin, is not built yet.
 
 While en is low the tap buffers are switched off at their supply and each output is held at 0 V by
-its own nmos: the outputs stay below 0.04% of vdd and the IP draws 0.40 mA at typical (disabled
-bench, extracted, the CI run). A re-enable 5 ns after a disable restarts the line in 2.6 ns (high
-range) and 7.2 ns (low range) at slow (reenable benches, extracted, the CI run).
+its own nmos. Before the first enable the outputs stay below 0.04% of vdd and the IP draws 0.40 mA
+at typical (disabled bench, extracted, the CI run). When en falls while the ring runs, the outputs
+are not held low at once. They toggle briefly, then rise together part-way toward vdd, where they
+can cross vdd/2 as runt pulses, and only then settle low. A receiver should therefore ignore its
+clock after en falls as well as after it rises. A re-enable 5 ns after a disable restarts the line
+in 2.6 ns (high range) and 7.2 ns (low range) at slow (reenable benches, extracted, the CI run).
 
-With en tied high, the outputs are valid 17.5 ns (high range) and 16.7 ns (low range) after the
-supply reaches 1.08 V at slow (powerup benches, extracted, the CI run), provided iref is present when
-the supply settles. Valid means that from then on every cycle of every output reaches 90% of vdd high
-and 10% low, each high and low time lies within 10% of a period of half a period, and the phases come
-in order. If iref itself starts with the supply, the tail-gate line takes about 39 ns to settle
-(schematic, doc/notes/power-up-bias.rst): hold en low until iref has settled, or supply iref first.
+With en tied high and the supply ramped from 0 V to 1.08 V in 5 ns, the outputs are valid 17.5 ns
+(high range) and 16.7 ns (low range) after the supply reaches 1.08 V at slow (powerup benches,
+extracted, the CI run), provided iref is present when the supply settles. Valid means that from then
+on every cycle of every output reaches 90% of vdd high and 10% low, each high and low time lies
+within 10% of a period of half a period, and the phases come in order. These figures hold for that
+ramp. A supply step much faster than the ramp starts the low range at slow later. With a 0.1 ns step
+the line reaches 90% of its final amplitude 20.4 ns after the supply, past 20 ns, and the outputs
+are valid after 19.8 ns (powerup_low deck with only the ramp changed, slow, extracted, one run
+outside CI). After such a step the line's common mode rises to about 0.52 V and takes about 10 ns to
+fall back to its level at rest, and the ring grows slowly until it has. Where the supply can rise
+faster than 5 ns, hold en low until the supply has settled. If iref itself starts with the supply,
+the tail-gate line takes about 39 ns to settle (schematic, doc/notes/power-up-bias.rst), so hold en
+low until iref has settled, or supply iref first.
 
 The range pin may change while the ring runs. Over the eight periods that start 2 ns after low
 changes, the frequency is already in the new range's window, rotation stays clockwise, the phases
@@ -164,7 +186,13 @@ Electrical characteristics
      - 0.28 deg
      - three corners
      - extracted
-   * - Adjacent-tap phase error over mismatch
+   * - Adjacent-tap phase error over the mismatch run
+     - at most 8 deg
+     - 8.20 deg, missed (3 of 100 samples above 8)
+     - 8.06 deg, missed (1 of 100)
+     - 100 samples, typical, ``make mismatch`` outside CI
+     - schematic
+   * - Adjacent-tap phase error, CI's mismatch samples
      - at most 8 deg
      - 3.98 deg
      - 3.94 deg
@@ -350,8 +378,9 @@ made before the tap buffer's output stage moved to 0.13 um, which adds about 0.0
 Open items
 ----------
 
-The rows still missed stand in signoff/pending with their best figures and attempts. None is a
-binding row of the specification.
+The rows still missed stand in signoff/pending with their best figures and attempts. Two of them
+are binding rows of the specification: the main-function row clock_high at every corner, and the
+adjacent-tap phase over the mismatch run, which the specification judges on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -360,18 +389,38 @@ binding row of the specification.
      - Limit
      - Best figure
      - Where, view
-   * - enable_pulses: width error of the first 20 pulses after en
+   * - clock_high: outputs' lowest high less highest low of every cycle, high range
+     - at least 90% of vdd
+     - 85.4% at slow (94.2% at typical, 94.9% at fast)
+     - osc_high, extracted, the CI run
+   * - Adjacent-tap phase over the mismatch run
+     - at most 8 deg
+     - 8.20 deg high range (3 of 100 samples above 8), 8.06 deg low range (1 of 100)
+     - 100 samples at typical, schematic, ``make mismatch`` outside CI (doc/runs/mismatch.md)
+   * - enable_pulses: high or low time error of the first 20 pulses after en
      - at most 10% of a period
-     - 263% (fast), 900% (slow)
-     - disabled bench, extracted
+     - 829.9% at slow (422.7% at typical, 235% at fast)
+     - disabled bench, extracted, the CI run
+   * - enable_peaks: lowest high of the first 20 pulses after en
+     - at least 90% of vdd
+     - 78.4% at slow (95.5% at typical, 96.7% at fast)
+     - disabled bench, extracted, the CI run
    * - enable_valleys: highest low of the first 20 pulses after en
      - at most 10% of vdd
-     - 3.7% (fast), 39.5% (typical)
-     - disabled bench, extracted
-   * - buf_swing_slow: tap buffer swing with a 0.6 V pp input
-     - at least 90%
-     - 82.9% at ss, 85 C, 1.08 V (99.8% at -20 C)
-     - buf bench, schematic
+     - 49.2% at slow (41.8% at typical, 41.2% at fast)
+     - disabled bench, extracted, the CI run
+   * - buf_swing: tap buffer swing with a 0.6 V pp input
+     - at least 90% of vdd
+     - 89.9% at typical and 51.7% at slow at 4.6 GHz (met at 3.1 GHz)
+     - buf bench, schematic, the CI run
+   * - buf_swing_slow: the same at slow, -20 C and 85 C
+     - at least 90% of vdd
+     - 51.7% at -20 C and 46.4% at 85 C at 4.6 GHz, 89.6% at 85 C at 3.1 GHz
+     - buf bench, schematic, the CI run
+   * - buf_swing_fast_low: the same at ff, 85 C, 1.08 V
+     - at least 90% of vdd
+     - 83.4% at 4.6 GHz (95.9% at 3.1 GHz)
+     - buf bench, schematic, the CI run
    * - stage_gdiff_slow: negative conductance of a stage, budget bar
      - at least 7 mS
      - 5.80 mS
@@ -381,9 +430,7 @@ binding row of the specification.
      - 184.7 fF at slow
      - range bench, extracted cell
 
-The 100-sample mismatch run on the schematic misses the 8 degree phase row in three samples of the
-high range and one of the low range (above). The stretch rows on the phase error over mismatch (3
-degrees) are missed at 3.98 and 3.94 degrees,
+The stretch rows on the phase error over mismatch (3 degrees) are missed at 3.98 and 3.94 degrees,
 and the tap buffer misses its swing at ss with bcs passives (84.3% at -20 C, 67.4% at 85 C,
 doc/runs/crossings.md). stage_gdiff_slow and range_off_load carry three recorded attempts each
 (doc/notes/stage-gain-slow.rst, doc/notes/range-off-load-drawn.rst); the start-up and frequency rows

@@ -347,6 +347,12 @@ Cases from the review after the drawn core and the model
        in the high range, and its 4.6 GHz counter missed edges. It is kept outside the design with
        the rebuilt buffer of R9 (doc/notes/release-first-cut.rst).
      - rows enable_pulses, enable_peaks and enable_valleys (open); ringclock_release (pending)
+   * - R15
+     - The documents said only the clockwise wave gains and en low holds the outputs low, omitted
+       the injected start-up noise and the supply ramp, and called no open row binding.
+     - misleads a user
+     - Narrowed in README, datasheet and about texts.
+     -
 
 Cases from the review of the planned changes
 --------------------------------------------

@@ -8,13 +8,16 @@ static pin selects a high range near 4.6 GHz or a low range near 3.1 GHz. The ma
 quadrature accuracy at the buffer outputs.
 
 Every section has a cross-coupled inverter pair whose gates sense the section upstream of the node
-that its drains drive, so only the clockwise wave gains (the offset-CCIP technique, applied in every
-section). The nmos gates are ac-coupled, so no gate-source voltage stands in the stack, and the two
-nmos devices share one tail mirrored from iref, so the stage current (1.5 mA at typical) does not grow
-with the swing. While disabled, the line is clamped near its working level, so that little gate
-charge moves at enable. Each section also carries a switched cap_cmim pair for the range and a
-damper that takes the energy out of in-phase modes of the ring. The eight sections are drawn as one
-slice placed eight times in a row, and stage 0 senses a7 and b7 through two returns along the row.
+that its drains drive (the offset-CCIP technique, applied in every section), so the clockwise wave
+grows fastest and sets the direction at start-up. The counter-clockwise wave has gain too. A
+counter-clockwise wave that a disturbance has brought to full swing runs on, at a lower frequency and
+with the phases reversed, until en is cycled. The nmos gates are ac-coupled, so no gate-source voltage
+stands in the stack, and the two nmos devices share one tail mirrored from iref, so the stage current
+(1.5 mA at typical) does not grow with the swing. While disabled, the line is clamped near its working
+level, so that little gate charge moves at enable. Each section also carries a switched cap_cmim pair
+for the range and a damper that takes the energy out of in-phase modes of the ring. The eight sections
+are drawn as one slice placed eight times in a row, and stage 0 senses a7 and b7 through two returns
+along the row.
 
 ```
       line (model): a0..a7, b0..b7, a7 -> b0 and b7 -> a0 cross over
@@ -54,7 +57,8 @@ sequence, and the model's use.
 | clockwise rotation | every run | all clockwise | all clockwise | three corners and 8 mismatch samples | extracted core |
 | start-up to 90% of final amplitude | at most 20 ns | 2.36 ns | 6.78 ns | slow | extracted core |
 | adjacent-tap phase error | at most 8 degrees | 0.42 degrees | 0.28 degrees | three corners | extracted core |
-| adjacent-tap phase error over mismatch | at most 8 degrees | 3.98 degrees | 3.94 degrees | 8 samples, typical | extracted core with mismatch |
+| adjacent-tap phase error over the mismatch run | at most 8 degrees | 8.20 degrees, missed (3 of 100 samples above 8) | 8.06 degrees, missed (1 of 100) | 100 samples, typical (`make mismatch`, outside CI) | schematic |
+| adjacent-tap phase error, CI's mismatch samples | at most 8 degrees | 3.98 degrees | 3.94 degrees | 8 samples, typical | extracted core with mismatch |
 | differential tap swing | at least 600 mV pp | 1582 mV | 894 mV | slow | extracted core |
 | supply current with buffers | at most 20 mA | 18.54 mA | 17.87 mA | typical | extracted core |
 | outputs, lowest high less highest low of every cycle | at least 90% of vdd | 85.4% at slow, missed (94.2% typical) | 95.5% at slow (97.7% typical) | three corners | extracted core |
@@ -70,15 +74,20 @@ reaches only 91.8% high and 6.5% low (osc_high, extracted core, the CI run), so 
 row is open there
 (doc/notes/output-checker-first-reading.rst); the peak-to-peak figure with the overshoot was 109.4%.
 
-Power-up with en tied high gives valid outputs 17.5 ns (high range) and 16.7 ns (low range) after the
-supply reaches 1.08 V at the slow corner, with the reference current present from the start of the
-ramp, and a re-enable 5 ns after a disable restarts the line in 2.6 and 7.2 ns (powerup and reenable
-benches, extracted core). While en is low the tap buffers are switched off: the outputs are held at
-0.03% of vdd or less and the IP draws 0.40 mA at typical (disabled bench). The first pulses after
-enable are irregular, because all four outputs rise together and the buffer's self-bias restarts from
-0 V: over every output's first 20 pulses the lowest high is 78.4% of vdd and the highest low 49.2% at
-slow, which enable_pulses, enable_peaks and enable_valleys hold open (doc/img/enable_edges.png). The
-release of each output at its own low phase in phase order, with a ready pin, is not built yet.
+Power-up with en tied high and a 5 ns supply ramp from 0 V gives valid outputs 17.5 ns (high range)
+and 16.7 ns (low range) after the supply reaches 1.08 V at the slow corner, with the reference current
+present from the start of the ramp, and a re-enable 5 ns after a disable restarts the line in 2.6 and
+7.2 ns (powerup and reenable benches, extracted core). A supply step much faster than that ramp brings
+the low range at slow to 90% of its final amplitude only after more than 20 ns (datasheet, Enable,
+disable and power-up), so where the supply can rise faster, en should be held low until it has
+settled. While en is low the tap buffers are switched off. Before the first enable the outputs are
+held at 0.03% of vdd or less and the IP draws 0.40 mA at typical (disabled bench). After en falls
+while the ring runs, the outputs toggle briefly, then rise together part-way toward vdd and can cross
+vdd/2 before they settle low. The first pulses after enable are irregular, because all four outputs
+rise together and the buffer's self-bias restarts from 0 V: over every output's first 20 pulses the
+lowest high is 78.4% of vdd and the highest low 49.2% at slow, which enable_pulses, enable_peaks and
+enable_valleys hold open (doc/img/enable_edges.png). The release of each output at its own low phase
+in phase order, with a ready pin, is not built yet.
 
 A change of the range pin while the ring runs keeps clockwise rotation, and over the eight periods
 that start 2 ns after the edge the frequency is inside the new range's window, the phases come in
