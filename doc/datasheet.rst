@@ -138,15 +138,15 @@ With en tied high and the supply ramped from 0 V to 1.08 V in 5 ns, the outputs 
 (high range) and 16.7 ns (low range) after the supply reaches 1.08 V at slow (powerup benches,
 extracted, the CI run), provided iref is present when the supply settles. Valid means that from then
 on every cycle of every output reaches 90% of vdd high and 10% low, each high and low time lies
-within 10% of a period of half a period, and the phases come in order. These figures hold for that
-ramp. A supply step much faster than the ramp starts the low range at slow later. With a 0.1 ns step
-the line reaches 90% of its final amplitude 20.4 ns after the supply, past 20 ns, and the outputs
-are valid after 19.8 ns (powerup_low deck with only the ramp changed, slow, extracted, one run
-outside CI). After such a step the line's common mode rises to about 0.52 V and takes about 10 ns to
-fall back to its level at rest, and the ring grows slowly until it has. Where the supply can rise
-faster than 5 ns, hold en low until the supply has settled. If iref itself starts with the supply,
-the tail-gate line takes about 39 ns to settle (schematic, doc/notes/power-up-bias.rst), so hold en
-low until iref has settled, or supply iref first.
+within 10% of a period of half a period, and the phases come in order. A supply step much faster
+than the ramp starts the low range at slow later. With a 0.1 ns step the line reaches 90% of its
+final amplitude 20.4 ns after the supply, past 20 ns, and the outputs are valid after 19.8 ns
+(powerup_low deck with only the ramp changed, slow, extracted, one run outside CI). After such a
+step the line's common mode rises to about 0.52 V and takes about 10 ns to fall back to its level at
+rest, and the ring grows slowly until it has. Where the supply can rise faster than 5 ns, hold en
+low until the supply has settled. If iref itself starts with the supply, the tail-gate line takes
+about 39 ns to settle (schematic, doc/notes/power-up-bias.rst), so hold en low until iref has
+settled, or supply iref first.
 
 The range pin may change while the ring runs. Over the eight periods that start 2 ns after low
 changes, the frequency is already in the new range's window, rotation stays clockwise, the phases

@@ -78,16 +78,17 @@ Power-up with en tied high and a 5 ns supply ramp from 0 V gives valid outputs 1
 and 16.7 ns (low range) after the supply reaches 1.08 V at the slow corner, with the reference current
 present from the start of the ramp, and a re-enable 5 ns after a disable restarts the line in 2.6 and
 7.2 ns (powerup and reenable benches, extracted core). A supply step much faster than that ramp brings
-the low range at slow to 90% of its final amplitude only after more than 20 ns (datasheet, Enable,
-disable and power-up), so where the supply can rise faster, en should be held low until it has
-settled. While en is low the tap buffers are switched off. Before the first enable the outputs are
-held at 0.03% of vdd or less and the IP draws 0.40 mA at typical (disabled bench). After en falls
-while the ring runs, the outputs toggle briefly, then rise together part-way toward vdd and can cross
-vdd/2 before they settle low. The first pulses after enable are irregular, because all four outputs
-rise together and the buffer's self-bias restarts from 0 V: over every output's first 20 pulses the
-lowest high is 78.4% of vdd and the highest low 49.2% at slow, which enable_pulses, enable_peaks and
-enable_valleys hold open (doc/img/enable_edges.png). The release of each output at its own low phase
-in phase order, with a ready pin, is not built yet.
+the low range at slow to 90% of its final amplitude only after more than 20 ns (20.4 ns with a 0.1 ns
+step, powerup_low deck with only the ramp changed, extracted, one run outside CI), so where the supply
+can rise faster, en should be held low until it has settled. While en is low the tap buffers are
+switched off. Before the first enable the outputs are held at 0.03% of vdd or less and the IP draws
+0.40 mA at typical (disabled bench). After en falls while the ring runs, the outputs toggle briefly,
+then rise together part-way toward vdd and can cross vdd/2 before they settle low. The first pulses
+after enable are irregular, because all four outputs rise together and the buffer's self-bias restarts
+from 0 V: over every output's first 20 pulses the lowest high is 78.4% of vdd and the highest low
+49.2% at slow, which enable_pulses, enable_peaks and enable_valleys hold open
+(doc/img/enable_edges.png). The release of each output at its own low phase in phase order, with a
+ready pin, is not built yet.
 
 A change of the range pin while the ring runs keeps clockwise rotation, and over the eight periods
 that start 2 ns after the edge the frequency is inside the new range's window, the phases come in
