@@ -146,13 +146,13 @@ printed at the end of every check.
 | `make plots` | the waveform plots in `doc/img/` (needs matplotlib) |
 | `make datasheet` | the datasheet's plots and its characteristics table (`doc/datasheet_tables.rst`) from the last signoff run here (needs matplotlib) |
 
-`make check` on a clean clone with an empty HOME took 1870 s in the last run on the 8 cores of a 2.0
-GHz Xeon machine (about 169 CPU-minutes, with nothing else running); its sign-off run of
-`signoff/ringclock.toml` took 1604 s and 9492 CPU-seconds, of which the planted faults took 675 s. The
-run before it, on the same circuits in an earlier session, took 1106 s, 935 s and 5929 CPU-seconds.
-The 30-minute aim is therefore missed by about a minute on this machine's 8 cores, and about 90
-minutes are to be expected on 2. The model bench costs about one osc transient a corner (about 170 s
-at slow on one thread, an earlier run). This run did not time single transients.
+`make check` on a clean clone with an empty HOME took 1945 s in the last run on the 8 cores of a
+2.0 GHz Xeon machine (about 199 CPU-minutes, with nothing else running); its sign-off run of
+`signoff/ringclock.toml` took 1704 s and 11430 CPU-seconds, of which the planted faults took 457 s.
+The run before it took 1870 s, and one in an earlier session on the same circuits took 1106 s, 935 s
+and 5929 CPU-seconds. The 30-minute aim is therefore missed by two to three minutes on this machine's
+8 cores, and about 100 minutes are to be expected on 2. The model bench costs about one osc transient
+a corner (about 170 s at slow on one thread, an earlier run). This run did not time single transients.
 
 ## Documents
 
